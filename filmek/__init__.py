@@ -1,0 +1,1 @@
+"""FILMEK: lookup-table sizing, netlists and tiled layouts of thick-oxide analog blocks on SKY130."""

@@ -1,0 +1,64 @@
+import dataclasses
+
+TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "res": ("r0", "r1", "sub")}
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    kind: str
+    nets: tuple  # in the order of TERMINALS[kind]
+
+    def net(self, terminal):
+        return self.nets[TERMINALS[self.kind].index(terminal)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Circuit:
+    name: str
+    ports: tuple
+    devices: dict
+
+
+def _devices(text):
+    found = {}
+    for line in text.strip().split("\n"):
+        name, kind, *nets = line.split()
+        if len(nets) != len(TERMINALS[kind]):
+            raise ValueError(f"{name}: {kind} takes {len(TERMINALS[kind])} nets")
+        found[name] = Device(kind, tuple(nets))
+    return found
+
+
+# CONVEYOR
+# name  kind  d g s b, or r0 r1 sub
+CONVEYOR = Circuit("conveyor", ("z", "x", "wp", "wn", "ib", "VDD", "VSS"), _devices("""
+MNB   nfet ib   ib   VSS  VSS
+MNP   nfet pb   ib   VSS  VSS
+MPB   pfet pb   pb   VDD  VDD
+MNR   nfet pcas ib   VSS  VSS
+MPR   pfet pcas pcas VDD  VDD
+MPQ   pfet ncas pb   VDD  VDD
+MNQ   nfet ncas ncas VSS  VSS
+MT    nfet tail ib   VSS  VSS
+M1    nfet a    z    tail VSS
+M2    nfet m    x    tail VSS
+MLA   pfet m    m    VDD  VDD
+MLB   pfet a    m    VDD  VDD
+RZ    res  a    r    VSS
+MCC   nfet VSS  r    VSS  VSS
+MPX   pfet px   a    VDD  VDD
+MPXC  pfet x    pcas px   VDD
+MNXC  nfet x    ncas nx   VSS
+MNX   nfet nx   ib   VSS  VSS
+MPW   pfet pw   a    VDD  VDD
+MPWC  pfet wp   pcas pw   VDD
+MNWC  nfet wp   ncas nw   VSS
+MNW   nfet nw   ib   VSS  VSS
+MPC   pfet pn   a    VDD  VDD
+MPCC  pfet dn   pcas pn   VDD
+MND   nfet dn   dn   VSS  VSS
+MNN   nfet wn   dn   VSS  VSS
+MPN   pfet wn   pb   VDD  VDD
+"""))
+
+CIRCUITS = {circuit.name: circuit for circuit in (CONVEYOR,)}

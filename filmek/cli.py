@@ -1,0 +1,35 @@
+import argparse
+import sys
+
+from . import design, netlist
+from .kit import KitError, Kit
+
+CELLS = ("conveyor",)
+SIZES = "designs/memcap/sizes.toml"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="filmek")
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--kit", default=None, help="kit name under PDK_ROOT (default: $PDK or sky130A)")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    made = verbs.add_parser("netlist", help="write cells/CELL.spice from the sizes")
+    made.add_argument("--out", default="cells")
+    made.add_argument("cells", nargs="*", default=list(CELLS))
+    tiled = verbs.add_parser("tile", help="write build/tcl/CELL.tcl and run Magic to build/gds/CELL.gds")
+    tiled.add_argument("--out", default="build")
+    tiled.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    try:
+        kit = Kit(args.kit)
+        for cell in args.cells:
+            sizes = design.load(args.sizes, cell)
+            if args.verb == "netlist":
+                print(netlist.write(sizes, args.out, args.sizes, kit))
+            else:
+                from . import tile
+                print(tile.build(sizes, args.out, kit))
+    except (KitError, design.SizesError) as error:
+        print(f"filmek: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,4 @@
+[conveyor
+note = "bracket never closed
+[[conveyor.group]]
+name = nbias

@@ -1,0 +1,126 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from filmek import design
+from filmek.kit import LEAST
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "designs/memcap/sizes.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
+    return repr(value)
+
+
+def _write(folder, table):
+    lines = []
+    for cell, entry in table.items():
+        lines.append(f"[{cell}]")
+        lines += [f"{key} = {_value(value)}" for key, value in entry.items() if key != "group"]
+        for group in entry["group"]:
+            lines.append(f"[[{cell}.group]]")
+            lines += [f"{key} = {_value(value)}" for key, value in group.items()]
+    path = folder / "sizes.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def sizes():
+    return tomllib.loads(SIZES.read_text())
+
+
+def _group(table, kind):
+    return next(group for group in table["conveyor"]["group"] if group["kind"] == kind)
+
+
+# GOOD INPUT
+def test_project_sizes_load():
+    cell = design.load(SIZES, "conveyor")
+    assert cell.name == "conveyor"
+    sized = [device for group in cell.groups for device in group.members]
+    assert sorted(sized) == sorted(cell.circuit.devices)
+
+
+def test_rewritten_sizes_load_unchanged(sizes, tmp_path):
+    cell = design.load(_write(tmp_path, sizes), "conveyor")
+    assert [group.members for group in cell.groups] == [group["members"] for group in sizes["conveyor"]["group"]]
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_least_size_loads(sizes, tmp_path, kind):
+    group = _group(sizes, kind)
+    group["w"], group["l"] = LEAST[kind]["w"], LEAST[kind]["l"]
+    design.load(_write(tmp_path, sizes), "conveyor")
+
+
+# BAD FILES
+def test_missing_file(tmp_path):
+    with pytest.raises(design.SizesError, match="no such sizes file"):
+        design.load(tmp_path / "absent.toml", "conveyor")
+
+
+def test_garbled_file():
+    with pytest.raises(design.SizesError, match="not readable TOML"):
+        design.load(CASES / "sizes_garbled.toml", "conveyor")
+
+
+def test_unknown_cell():
+    with pytest.raises(design.SizesError, match="no circuit"):
+        design.load(SIZES, "nocell")
+
+
+# BAD GROUPS
+@pytest.mark.parametrize("count", [0, 1.5, "2", True])
+def test_bad_finger_count(sizes, tmp_path, count):
+    group = _group(sizes, "nfet")
+    group["members"][next(iter(group["members"]))] = count
+    with pytest.raises(design.SizesError, match="whole number of fingers"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("kind", ["cap", "NFET", ""])
+def test_bad_kind(sizes, tmp_path, kind):
+    _group(sizes, "nfet")["kind"] = kind
+    with pytest.raises(design.SizesError, match="kind must be one of"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_size_below_least(sizes, tmp_path, kind, key):
+    group = _group(sizes, kind)
+    group["w"], group["l"] = LEAST[kind]["w"], LEAST[kind]["l"]
+    group[key] = round(LEAST[kind][key] - 0.01, 3)
+    with pytest.raises(design.SizesError, match="below the kit's least"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+# BAD DEVICE LISTS
+def test_device_left_unsized(sizes, tmp_path):
+    members = _group(sizes, "nfet")["members"]
+    members.pop(next(iter(members)))
+    with pytest.raises(design.SizesError, match="has no size for"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+def test_device_sized_twice(sizes, tmp_path):
+    first, second = [group for group in sizes["conveyor"]["group"] if group["kind"] == "nfet"][:2]
+    second["members"][next(iter(first["members"]))] = 1
+    with pytest.raises(design.SizesError, match="in two groups"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+def test_unknown_device(sizes, tmp_path):
+    _group(sizes, "nfet")["members"]["MNONE"] = 1
+    with pytest.raises(design.SizesError, match="has no device MNONE"):
+        design.load(_write(tmp_path, sizes), "conveyor")

@@ -1,0 +1,131 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from filmek import cli, design, netlist, tile
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "designs/memcap/sizes.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def _group(members, kind="nfet"):
+    return design.Group("mirror", kind, 4.0, 1.0, "VSS", members)
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return design.load(SIZES, "conveyor")
+
+
+@pytest.fixture(scope="module")
+def script(sizes):
+    return tile.script(sizes)
+
+
+def _rows(script):
+    return dict(re.findall(r"^# ROW (\w+)\n(.*?)(?=\n\n)", script, re.MULTILINE | re.DOTALL))
+
+
+# ORDERING
+@pytest.mark.parametrize("members", [
+    {"A": 4, "B": 3},
+    {"A": 3, "B": 4},
+    {"A": 1},
+    {"A": 2, "B": 2, "C": 2, "D": 2},
+    {"A": 4, "B": 4, "C": 4},
+    {"A": 1, "B": 6, "C": 2},
+])
+def test_order_shares_one_centroid(members):
+    sequence = tile.order(_group(members))
+    assert {name: sequence.count(name) for name in members} == members
+    middle = (len(sequence) - 1) / 2
+    assert all(tile.centroid(sequence, name) == middle for name in members)
+
+
+def test_order_interleaves_unequal_counts():
+    assert tile.order(_group({"A": 4, "B": 3})) == list("ABABABA")
+    assert tile.order(_group({"A": 3, "B": 4})) == list("BABABAB")
+
+
+@pytest.mark.parametrize("members", [{"A": 3, "B": 1}, {"A": 1, "B": 1, "C": 2}, {"A": 1, "B": 1, "C": 1, "D": 4}])
+def test_two_odd_members_are_refused(members):
+    counts = ", ".join(f"{name}={count}" for name, count in members.items())
+    with pytest.raises(design.SizesError, match=f"group mirror: fingers {counts} cannot share one centroid"):
+        tile.order(_group(members))
+
+
+def test_every_project_group_orders(sizes):
+    for group in sizes.groups:
+        sequence = tile.order(group)
+        assert len(sequence) == group.fingers
+
+
+# DUMMIES
+def test_netlist_has_tied_dummies(sizes):
+    found = netlist.instances(sizes)
+    written = (ROOT / "cells/conveyor.spice").read_text().splitlines()
+    assert [f"{name} {' '.join(nets)} {model} {size}" for name, nets, model, size in found] == written[2:-1]
+    named = {name: nets for name, nets, _, _ in found}
+    for group in sizes.groups:
+        ends = [f"X{group.name}_DL", f"X{group.name}_DR"]
+        if group.kind == "res":
+            assert not any(end in named for end in ends)
+            continue
+        assert all(named[end] == (group.rail,) * 4 for end in ends)
+
+
+def test_tcl_rows_end_in_dummies(sizes, script):
+    rows = _rows(script)
+    assert sorted(rows) == sorted(group.name.upper() for group in sizes.groups)
+    for group in sizes.groups:
+        placed = re.findall(r"^identify (\S+)$", rows[group.name.upper()], re.MULTILINE)
+        dummies = [name for name in placed if name.startswith(f"X{group.name}_D")]
+        if group.kind == "res":
+            assert placed and not dummies
+            continue
+        assert len(placed) == group.fingers + 2
+        assert placed[0] == f"X{group.name}_DL" and placed[-1] == f"X{group.name}_DR" and len(dummies) == 2
+
+
+def test_tcl_places_every_instance_once_with_generators(sizes, script):
+    placed = re.findall(r"^identify (\S+)$", script, re.MULTILINE)
+    assert sorted(placed) == sorted(name for name, *_ in netlist.instances(sizes))
+    assert script.count("getcell ") == len(placed)
+    shapes = {(group.kind, group.w, group.l) for group in sizes.groups}
+    assert len(re.findall(r"magic::gencell_makecell sky130::sky130_fd_pr__", script)) == len(shapes)
+
+
+def test_tcl_labels_every_port(sizes, script):
+    for index, port in enumerate(sizes.circuit.ports, 1):
+        assert re.search(rf"^label {port} c m[12]\nport make {index}$", script, re.MULTILINE)
+
+
+# BAD INPUT
+def test_tile_refuses_missing_sizes(tmp_path, capsys):
+    assert cli.main(["--sizes", str(tmp_path / "absent.toml"), "tile", "--out", str(tmp_path / "build")]) == 2
+    assert "no such sizes file" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_tile_refuses_garbled_sizes(tmp_path, capsys):
+    assert cli.main(["--sizes", str(CASES / "sizes_garbled.toml"), "tile", "--out", str(tmp_path)]) == 2
+    assert "not readable TOML" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_body_off_the_rail_is_refused(sizes):
+    group = next(group for group in sizes.groups if group.kind == "nfet")
+    wrong = design.CellSizes(sizes.name, [design.Group(group.name, group.kind, group.w, group.l, "VDD", group.members)])
+    with pytest.raises(design.SizesError, match=f"group {group.name}: .* ring is on the rail VDD"):
+        tile.rows(wrong)
+
+
+# MAGIC
+def test_magic_writes_gds(sizes, tmp_path):
+    assert shutil.which("magic"), "Magic is needed to build the layout"
+    report = tile.build(sizes, tmp_path)
+    assert (tmp_path / "gds/conveyor.gds").stat().st_size > 0
+    assert " um2" in report

@@ -1,0 +1,39 @@
+# FILMEK
+
+FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, writes their netlists and tiles their layouts as Magic Tcl. We prove it on one block, the single-VDCC floating charge-controlled memcapacitance emulator of Tatović and Petrović, "Realization of a memcapacitance emulator utilizing a singular current-mode active block". The block uses nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 on one supply of 3.0 to 3.6 V.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the netlists and layouts from source and runs sign-off |
+| `make test` | runs the unit tests |
+
+Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
+
+The lookup tables, the sizer and most cells are not built yet. They stand in signoff/pending, which CI prints after every run.
+
+## Tools
+
+| Tool | Version on this machine | Used for |
+|---|---|---|
+| python3 with numpy, scipy and pytest | 3.11 | FILMEK and its tests |
+| ngspice | 45 | characterisation and benches |
+| Magic | 8.3.629 | layout from the tiler's Tcl, DRC and extraction |
+| Netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | DRC |
+| signoff | installed on the machine | the project's sign-off command |
+
+The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| filmek/ | the tool, run as `python3 -m filmek` |
+| designs/memcap/sizes.toml | device sizes, a first cut for the conveyor until the sizer writes them |
+| cells/ | netlists written by `make netlist` and committed |
+| benches/ | ngspice testbenches and their post scripts |
+| signoff/ | memcap.toml, the locked memcap.limits.toml and pending |
+| tests/ | pytest, with cases/ (our own inputs), fixtures/ (files from elsewhere) and faults/ (deliberate test bugs as patches) |
+| doc/ | design_review.rst and studies |
