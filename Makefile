@@ -1,12 +1,16 @@
 PYTHON ?= python3
 
 .DEFAULT_GOAL := all
-.PHONY: all netlist layout signoff test clean
+.PHONY: all cells netlist layout signoff test clean
 
 all: signoff
 
-netlist:
+# The committed netlists; sign-off holds them equal to the ones that netlist builds.
+cells:
 	$(PYTHON) -m filmek netlist
+
+netlist:
+	$(PYTHON) -m filmek netlist --out build/cells
 
 layout: netlist
 	$(PYTHON) -m filmek tile
