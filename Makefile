@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 .DEFAULT_GOAL := all
-.PHONY: all cells netlist layout signoff test clean
+.PHONY: all cells doc netlist layout signoff test clean
 
 all: signoff
 
@@ -9,8 +9,13 @@ all: signoff
 cells:
 	$(PYTHON) -m filmek netlist
 
+# The committed device tables, held equal to the built ones in the same way.
+doc:
+	$(PYTHON) -m filmek devices
+
 netlist:
 	$(PYTHON) -m filmek netlist --out build/cells
+	$(PYTHON) -m filmek devices --out build/doc
 
 layout: netlist
 	$(PYTHON) -m filmek tile

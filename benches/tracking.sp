@@ -32,6 +32,9 @@ print ioff_na ioffn_na idd_ua
 ac lin 1 1meg 1meg
 let rx_ohm = real((v(z) - v(x)) / i(vix))
 print rx_ohm
+ac dec 20 1k 1g
+let gamma_peak = vecmax(mag(v(x) / v(z)))
+print gamma_peak
 ac dec 20 1k $fstop
 let ap = mag(i(vwp) / i(vix))
 let an = mag(i(vwn) / i(vix))
@@ -47,22 +50,10 @@ let ap = mag(i(vwp) / i(vix))
 let an = mag(i(vwn) / i(vix))
 
 * LEAST AND GREATEST
-let alpha_p_min = vecmin(ac2.ap)
-let alpha_p_max = vecmax(ac2.ap)
-let alpha_n_min = vecmin(ac2.an)
-let alpha_n_max = vecmax(ac2.an)
-if vecmin(ac3.ap) < alpha_p_min
-  let alpha_p_min = vecmin(ac3.ap)
-end
-if vecmax(ac3.ap) > alpha_p_max
-  let alpha_p_max = vecmax(ac3.ap)
-end
-if vecmin(ac3.an) < alpha_n_min
-  let alpha_n_min = vecmin(ac3.an)
-end
-if vecmax(ac3.an) > alpha_n_max
-  let alpha_n_max = vecmax(ac3.an)
-end
+let alpha_p_min = vecmin(ac3.ap)
+let alpha_p_max = vecmax(ac3.ap)
+let alpha_n_min = vecmin(ac3.an)
+let alpha_n_max = vecmax(ac3.an)
 if vecmin(ac4.ap) < alpha_p_min
   let alpha_p_min = vecmin(ac4.ap)
 end
@@ -74,6 +65,18 @@ if vecmin(ac4.an) < alpha_n_min
 end
 if vecmax(ac4.an) > alpha_n_max
   let alpha_n_max = vecmax(ac4.an)
+end
+if vecmin(ac5.ap) < alpha_p_min
+  let alpha_p_min = vecmin(ac5.ap)
+end
+if vecmax(ac5.ap) > alpha_p_max
+  let alpha_p_max = vecmax(ac5.ap)
+end
+if vecmin(ac5.an) < alpha_n_min
+  let alpha_n_min = vecmin(ac5.an)
+end
+if vecmax(ac5.an) > alpha_n_max
+  let alpha_n_max = vecmax(ac5.an)
 end
 print alpha_p_min alpha_p_max alpha_n_min alpha_n_max
 .endc

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import design, netlist
+from . import design, netlist, report
 from .kit import KitError, Kit
 
 CELLS = ("conveyor",)
@@ -16,6 +16,9 @@ def main(argv=None):
     made = verbs.add_parser("netlist", help="write cells/CELL.spice from the sizes")
     made.add_argument("--out", default="cells")
     made.add_argument("cells", nargs="*", default=list(CELLS))
+    listed = verbs.add_parser("devices", help="write doc/CELL_devices.md, the device table, from the sizes")
+    listed.add_argument("--out", default="doc")
+    listed.add_argument("cells", nargs="*", default=list(CELLS))
     tiled = verbs.add_parser("tile", help="write build/tcl/CELL.tcl and run Magic to build/gds/CELL.gds")
     tiled.add_argument("--out", default="build")
     tiled.add_argument("cells", nargs="*", default=list(CELLS))
@@ -26,6 +29,8 @@ def main(argv=None):
             sizes = design.load(args.sizes, cell)
             if args.verb == "netlist":
                 print(netlist.write(sizes, args.out, args.sizes, kit))
+            elif args.verb == "devices":
+                print(report.write(sizes, args.out, args.sizes, kit))
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))

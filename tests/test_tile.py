@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -129,3 +130,18 @@ def test_magic_writes_gds(sizes, tmp_path):
     report = tile.build(sizes, tmp_path)
     assert (tmp_path / "gds/conveyor.gds").stat().st_size > 0
     assert " um2" in report
+
+
+# PLANTED FAULTS
+def test_mirror_b_patch_applies_and_tiles(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    (tmp_path / "designs/memcap").mkdir(parents=True)
+    shutil.copy(root / "designs/memcap/sizes.toml", tmp_path / "designs/memcap/sizes.toml")
+    patch = (root / "tests/faults/mirror_b.patch").read_text()
+    assert patch.lower().startswith("deliberate test bug")
+    done = subprocess.run(["patch", "-p1"], input=patch, cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    planted = design.load(tmp_path / "designs/memcap/sizes.toml", "conveyor")
+    group = planted.group_of("MPW")
+    assert group.members["MPW"] == group.members["MPX"] - 1
+    assert tile.order(group).count("MPW") == group.members["MPW"]

@@ -55,6 +55,13 @@ def test_rest_figures_against_hand_values(tmp_path):
     assert found["idd_ua"] == pytest.approx(3.3 / 66e3 * 1e6, rel=1e-3)
 
 
+def test_peaking_against_hand_value(tmp_path):
+    # 10 uH and 10 pF resonate at 15.9 MHz; 100 Ohm gives Q = 10, so the peak is Q / sqrt(1 - 1/(4 Q^2)).
+    done, found = run(tmp_path, IDEAL.read_text(), ".param rx=100 lx=10u")
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert found["gamma_peak"] == pytest.approx(10 / (1 - 1 / 400) ** 0.5, rel=0.01)
+
+
 def test_missing_conveyor_fails(tmp_path):
     done, found = run(tmp_path, "")
     assert "alpha_p_min" not in found

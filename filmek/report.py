@@ -1,0 +1,27 @@
+from pathlib import Path
+
+from .circuits import TERMINALS
+from .kit import Kit
+
+HEADER = "<!-- written by filmek devices from {sizes}; do not edit, run make doc -->\n"
+
+
+def device_table(sizes, source="designs/memcap/sizes.toml", kit=None):
+    kit = kit or Kit()
+    lines = [HEADER.format(sizes=source), f"| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
+    for group in sizes.groups:
+        for device, count in group.members.items():
+            element = sizes.circuit.devices[device]
+            nets = ", ".join(f"{terminal} {net}" for terminal, net in zip(TERMINALS[element.kind], element.nets))
+            width = f"{group.w:g}" if group.kind != "res" else "0.35"
+            lines.append(f"| {device} | {kit.device(group.kind)} | {width} | {group.l:g} | {count} | {group.name} | {nets} |")
+    dummies = sum(2 for group in sizes.groups if group.kind != "res")
+    lines += ["", f"Each MOS row also holds one dummy unit at each end, {dummies} in all, tied to the row's rail."]
+    return "\n".join(lines) + "\n"
+
+
+def write(sizes, folder="doc", source="designs/memcap/sizes.toml", kit=None):
+    path = Path(folder) / f"{sizes.name}_devices.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(device_table(sizes, source, kit))
+    return path
