@@ -9,6 +9,7 @@ from filmek.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/tracking.sp"
+POWERUP = ROOT / "benches/powerup.sp"
 IDEAL = ROOT / "tests/cases/ideal_conveyor.spice"
 
 
@@ -16,10 +17,10 @@ def values(text):
     return {name.lower(): float(number) for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
 
 
-def run(folder, cells, parameters="", models=""):
+def run(folder, cells, parameters="", models="", bench=BENCH):
     """The bench as sign-off runs it: cells and models first, the deck's own lines after its title."""
     assert shutil.which("ngspice"), "ngspice is needed for the bench tests"
-    body = BENCH.read_text().split("\n", 1)[1]
+    body = bench.read_text().split("\n", 1)[1]
     deck = folder / "deck.sp"
     # The last .param wins, as in sign-off's runs.
     body = body.replace("\n.control", f"\n{parameters}\n.control", 1)
@@ -60,6 +61,14 @@ def test_peaking_against_hand_value(tmp_path):
     done, found = run(tmp_path, IDEAL.read_text(), ".param rx=100 lx=10u")
     assert done.returncode == 0, done.stdout[-2000:]
     assert found["gamma_peak"] == pytest.approx(10 / (1 - 1 / 400) ** 0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.002, -0.004])
+def test_startup_offset_against_hand_value(tmp_path, offset):
+    done, found = run(tmp_path, IDEAL.read_text(), f".param vos={offset}", bench=POWERUP)
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert found["startup_mv"] == pytest.approx(abs(offset) * 1000, abs=0.02)
+    assert found["settle_mv"] == pytest.approx(0, abs=0.02)
 
 
 def test_missing_conveyor_fails(tmp_path):
