@@ -1,5 +1,5 @@
 * tracking: conveyor current tracking alpha_p = |i(wp)/i(x)| with 10 pF at x
-.param vdd=3.3 fmax=1e6 swing=0.1 offset=0
+.param vdd=3.3 fmax=1e6 swing=0.1
 .param vref={vdd/2}
 
 Vdd vdd 0 {vdd}
@@ -7,15 +7,17 @@ Iib 0 ib 10u
 Vz z 0 dc {vref} ac 1
 Vix x xc 0
 C1 xc 0 10p
-Vwp wp 0 {vref+offset}
-Vwn wn 0 {vref-offset}
+Vwp wp 0 {vref}
+Vwn wn 0 {vref}
 Vfmax fmax 0 {fmax}
 Rfmax fmax 0 1meg
 Vswing swing 0 {swing}
 Rswing swing 0 1meg
 Xdut z x wp wn ib vdd 0 conveyor
 
-* The state of x is found by gmin stepping, which lands on a false point for some mismatch samples.
+* Gmin stepping can land on a false operating point of the loop (r far above VDD, a below VSS),
+* so the operating point is found by source stepping, from x at VREF.
+.option gminsteps=0
 .nodeset v(x)={vref}
 
 .control
@@ -24,11 +26,14 @@ op
 let ioff_na = 1e9 * abs(i(vwp))
 let ioffn_na = 1e9 * abs(i(vwn))
 let idd_ua = -1e6 * i(vdd)
-let rest_step = v(swing)
+let wp_low = v(wp) - v(swing)
+let wp_high = v(wp) + v(swing)
+let wn_low = v(wn) + v(swing)
+let wn_high = v(wn) - v(swing)
 set fstop = "$&v(fmax)"
 print ioff_na ioffn_na idd_ua
 
-* AC AT VREF, THEN VREF - SWING AND VREF + SWING AT THE PORT
+* AC AT VREF, THEN WP AT VREF - SWING AND VREF + SWING, WN OPPOSITE
 ac lin 1 1meg 1meg
 let rx_ohm = real((v(z) - v(x)) / i(vix))
 print rx_ohm
@@ -38,13 +43,15 @@ print gamma_peak
 ac dec 20 1k $fstop
 let ap = mag(i(vwp) / i(vix))
 let an = mag(i(vwn) / i(vix))
-alterparam offset = -$&op1.rest_step
-reset
+* Each new point starts from the last one, since a fresh start by gmin stepping
+* can land on a false state of the loop.
+alter vwp dc = $&op1.wp_low
+alter vwn dc = $&op1.wn_low
 ac dec 20 1k $fstop
 let ap = mag(i(vwp) / i(vix))
 let an = mag(i(vwn) / i(vix))
-alterparam offset = $&op1.rest_step
-reset
+alter vwp dc = $&op1.wp_high
+alter vwn dc = $&op1.wn_high
 ac dec 20 1k $fstop
 let ap = mag(i(vwp) / i(vix))
 let an = mag(i(vwn) / i(vix))
