@@ -94,7 +94,7 @@ The changed plan went through a second design review. It found six more cases, w
    * - 2
      - A mismatch I_off of 1% of a 10 uA branch is 100 nA, which fills the charge range within microseconds of release. Even the nominal 1 nA is 0.6 to 1.2% of q_max over 3 us, not 0.15%.
      - high
-     - Not built yet, listed as memcap:spec:pinch_pct and memcap:spec:state_drift_mv.
+     - Held for the conveyor. Its wp offset at rest is 0.02 nA without mismatch but 23 to 534 nA over 40 samples (stretch row conveyor_ioff_mc_na). The servo is not built yet, listed as memcap:spec:state_drift_mv.
      - An I_off servo that nulls during RST and holds after release is part of the block. Its residue is budgeted together with mismatch, and the loop and pulse benches run over mismatch samples.
      - The tracking bench reports the wp quiescent offset (I_off) at rest on the conveyor. The loop and pulse benches over mismatch samples, when the emulator top cell and the servo are built.
    * - 3
@@ -106,9 +106,9 @@ The changed plan went through a second design review. It found six more cases, w
    * - 4
      - No bench checks terminal B, so an emulator that is not floating passes every row.
      - medium
-     - The tracking bench reports alpha_n and the wn offset as project rows. The B-driven loop bench is not built yet, listed as memcap:spec:pinch_pct.
+     - Fixed for the conveyor in part. alpha_n is held to 0.95 to 1.05 by binding rows of our own at the 45 points and over 40 samples, and is met. The wn offset at rest is a stretch row with the 1 nA limit of wp, and is missed (100 to 356 nA without mismatch). The B-driven loop bench is not built yet, listed as memcap:spec:pinch_pct.
      - The tracking bench reports alpha_n (``|i_wn / i_x|``) and the wn quiescent offset with limits like those for wp. The loop bench is repeated with A held and B driven.
-     - The tracking bench for alpha_n and the wn offset. The B-driven loop bench, when the emulator top cell is built.
+     - The rows alpha_n_min, alpha_n_max, alpha_n_mc_min, alpha_n_mc_max and conveyor_ioffn_na (tracking bench). The B-driven loop bench, when the emulator top cell is built.
    * - 5
      - The auto-zero samples x while z is still clamped, so the OTA offset is not stored and the drift reaches 7 mV against the 5 mV row.
      - high

@@ -8,10 +8,11 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 |---|---|
 | `make` | builds the netlists and layouts from source and runs sign-off |
 | `make test` | runs the unit tests |
+| `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
 Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
 
-The lookup tables, the sizer and most cells are not built yet. They stand in signoff/pending, which CI prints after every run.
+The conveyor stage of the VDCC is built, and its rows are met in sign-off (doc/datasheet.md), but the block as a whole is not signed off. The lookup tables, the sizer and the other cells are not built yet. They stand in signoff/pending, which CI prints after every run.
 
 ## Tools
 
@@ -32,8 +33,8 @@ The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
 |---|---|
 | filmek/ | the tool, run as `python3 -m filmek` |
 | designs/memcap/sizes.toml | device sizes, a first cut for the conveyor until the sizer writes them |
-| cells/ | netlists written by `make netlist` and committed |
-| benches/ | ngspice testbenches and their post scripts |
-| signoff/ | memcap.toml, the locked memcap.limits.toml and pending |
+| cells/ | netlists written by `make cells` and committed |
+| benches/ | ngspice testbenches |
+| signoff/ | memcap.toml, the locked memcap.limits.toml, pending, and crossings.toml for the corner crossings run outside CI |
 | tests/ | pytest, with cases/ (our own inputs), fixtures/ (files from elsewhere) and faults/ (deliberate test bugs as patches) |
-| doc/ | design_review.rst and studies |
+| doc/ | datasheet.md, the device tables written by `make doc`, design_review.rst and studies |
