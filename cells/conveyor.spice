@@ -30,8 +30,6 @@ Xnout_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 Xnwn_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XMND_1 dn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XMND_2 dn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMND_3 dn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMND_4 dn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XMNN_1 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XMNN_2 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XMNN_3 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
@@ -100,8 +98,9 @@ XMCC_7 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XMCC_8 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XMCC_9 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XMCC_10 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMCC_11 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 Xccomp_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
-XRZ_1 a r VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+XRZ_1 a r VSS sky130_fd_pr__res_xhigh_po_0p35 l=3
 Xpout_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPX_1 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPX_2 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
@@ -113,8 +112,6 @@ XMPW_3 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPW_4 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPC_1 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPC_2 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPC_3 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPC_4 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 Xpout_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 Xpcas_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPXC_1 x pcas px VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
@@ -127,8 +124,6 @@ XMPWC_3 wp pcas pw VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPWC_4 wp pcas pw VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPCC_1 dn pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPCC_2 dn pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
-XMPCC_3 dn pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
-XMPCC_4 dn pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 Xpcas_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 Xpbias_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPB_1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4

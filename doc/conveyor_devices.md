@@ -7,7 +7,7 @@
 | MNP | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 2 | 1 | ntail | d pb, g ib, s VSS, b VSS |
 | MNX | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 2 | 2 | nout | d nx, g ib, s VSS, b VSS |
 | MNW | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 2 | 2 | nout | d nw, g ib, s VSS, b VSS |
-| MND | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 4 | 4 | nwn | d dn, g dn, s VSS, b VSS |
+| MND | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 4 | 2 | nwn | d dn, g dn, s VSS, b VSS |
 | MNN | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 4 | 4 | nwn | d wn, g dn, s VSS, b VSS |
 | MNR | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 2 | 1 | nref | d pcas, g ib, s VSS, b VSS |
 | MNXC | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 2 | ncas | d x, g ncas, s nx, b VSS |
@@ -17,14 +17,14 @@
 | M2 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 16 | pair | d m, g x, s tail, b VSS |
 | MLA | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 2 | 2 | pload | d m, g m, s VDD, b VDD |
 | MLB | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 2 | 2 | pload | d a, g m, s VDD, b VDD |
-| MCC | sky130_fd_pr__nfet_g5v0d10v5 | 10 | 10 | 10 | ccomp | d VSS, g r, s VSS, b VSS |
-| RZ | sky130_fd_pr__res_xhigh_po_0p35 | 0.35 | 3.5 | 1 | rcomp | r0 a, r1 r, sub VSS |
+| MCC | sky130_fd_pr__nfet_g5v0d10v5 | 10 | 10 | 11 | ccomp | d VSS, g r, s VSS, b VSS |
+| RZ | sky130_fd_pr__res_xhigh_po_0p35 | 0.35 | 3 | 1 | rcomp | r0 a, r1 r, sub VSS |
 | MPX | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 4 | pout | d px, g a, s VDD, b VDD |
 | MPW | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 4 | pout | d pw, g a, s VDD, b VDD |
-| MPC | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 4 | pout | d pn, g a, s VDD, b VDD |
+| MPC | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 2 | pout | d pn, g a, s VDD, b VDD |
 | MPXC | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 1 | 4 | pcas | d x, g pcas, s px, b VDD |
 | MPWC | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 1 | 4 | pcas | d wp, g pcas, s pw, b VDD |
-| MPCC | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 1 | 4 | pcas | d dn, g pcas, s pn, b VDD |
+| MPCC | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 1 | 2 | pcas | d dn, g pcas, s pn, b VDD |
 | MPB | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 2 | pbias | d pb, g pb, s VDD, b VDD |
 | MPN | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 4 | pbias | d wn, g pb, s VDD, b VDD |
 | MPQ | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 4 | 2 | pbias | d ncas, g pb, s VDD, b VDD |

@@ -4,7 +4,7 @@ The conveyor has to do three things that pull against each other: copy the x cur
 
 ## Loop
 
-x is loaded by 10 pF, so the follower cannot be a plain source follower: r_x C1 of 1 ns needs an effective transconductance of 10 mS. We close a loop with two integrators instead, node a (the error amplifier's output) and C1 itself. At 1 MHz the closed-loop error of such a loop is mostly a gain error, and its phase lag is set by the lead of the stabilising zero divided by the loop gain. The zero comes from RZ in series with the gate capacitor MCC.
+x is loaded by 10 pF, so the follower cannot be a plain source follower: r_x C1 of 1 ns needs an effective transconductance of 10 mS. We close a loop with two integrators instead, node a (the error amplifier's output) and C1 itself. At 1 MHz the closed-loop error of such a loop is mostly a gain error, and its phase lag is set by the phase lead of the stabilising zero divided by the loop gain. The zero comes from RZ in series with the gate capacitor MCC.
 
 The large, slow PMOS output devices hang on node a, and with RZ they form a pole near the crossover. That pole limits both the crossover (5 to 10 MHz) and the damping. It is the reason for the missed r_x and peaking budgets.
 
