@@ -94,7 +94,7 @@ The changed plan went through a second design review. It found six more cases, w
    * - 2
      - A mismatch I_off of 1% of a 10 uA branch is 100 nA, which fills the charge range within microseconds of release. Even the nominal 1 nA is 0.6 to 1.2% of q_max over 3 us, not 0.15%.
      - high
-     - Held for the conveyor. Its wp offset at rest is 0.02 nA without mismatch but 23 to 534 nA over 40 samples (stretch row conveyor_ioff_mc_na). The servo is not built yet, listed as memcap:spec:state_drift_mv.
+     - Held for the conveyor. Its wp offset at rest is 0.02 nA without mismatch but 26 to 711 nA over 40 samples (stretch row conveyor_ioff_mc_na). The servo is not built yet, listed as memcap:spec:state_drift_mv.
      - An I_off servo that nulls during RST and holds after release is part of the block. Its residue is budgeted together with mismatch, and the loop and pulse benches run over mismatch samples.
      - The tracking bench reports the wp quiescent offset (I_off) at rest on the conveyor. The loop and pulse benches over mismatch samples, when the emulator top cell and the servo are built.
    * - 3

@@ -7,7 +7,7 @@ HEADER = "* {cell}: written by filmek netlist from {sizes}; do not edit, run mak
 
 
 def instances(sizes, kit=None):
-    """(instance name, nets, model, parameters) of every unit finger and dummy, in drawing order."""
+    """(instance name, nets, model, parameters) of every unit finger and dummy, group by group."""
     kit = kit or Kit()
     found = []
     for group in sizes.groups:

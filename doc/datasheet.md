@@ -6,7 +6,7 @@ The conveyor is the second stage of the VDCC. It forces x to follow z and copies
 
 - **Follower.** An NMOS pair M1/M2 (z against x) with a PMOS mirror load MLA/MLB drives node a. Node a sets the gate of the PMOS output device MPX, which sources into x through the cascode MPXC. MNX is a fixed sink of 10 uA, cascoded by MNXC. The loop has two integrators (node a and the 10 pF at x). RZ in series with the NMOS gate capacitor MCC at node a gives the zero that stabilises it.
 - **wp copy.** MPW/MPWC/MNWC/MNW are exact copies of the x devices. MPW shares the gate of MPX, MNW that of MNX, and wp and x rest at the same voltage, so the quiescent wp offset is set by mismatch alone. MPX and MPW are drawn as one common-centroid row of 4 + 4 units at L = 4 um, which gave the smallest spread of alpha_p for its gate area.
-- **wn copy.** MPC copies the MPX current into the diode MND. MNN mirrors it out of wn against the fixed source MPN, so i_wn = -i_x.
+- **wn copy.** MPC, half the size of MPX, copies half its current into the diode MND. MNN mirrors it twice over out of wn against the fixed source MPN, so i_wn = -i_x. The half-size copy keeps node a lighter, which helps the damping.
 - **Cascodes.** Both output stacks are cascoded. Without cascodes the conductance at x (about 1 uS) is comparable to the 10 pF at 1 kHz, and alpha_p at 1 kHz reads 1.1 to 1.3. pcas and ncas come from weak diodes MPR and MNQ.
 - **Bias.** IBIAS (10 uA) enters the diode MNB, and every NMOS mirror unit (4/2 um) carries 5 uA.
 
@@ -15,10 +15,11 @@ The conveyor is the second stage of the VDCC. It forces x to follow z and copies
 | MNB (IBIAS) | 10 uA, from the IBIAS pin |
 | error amplifier tail MT | 80 uA |
 | x, wp and the wn source MPN | 10 uA each |
-| wn copy MPC/MND, MNN | 10 uA each side |
+| wn copy MPC into MND | 5 uA |
+| wn sink MNN | 10 uA |
 | pb, pcas and ncas bias | 5 uA each |
 
-The device table, written from the sizes, is in conveyor_devices.md beside this file. The cell holds 117 unit fingers in 15 rows, with one dummy unit at each end of each MOS row.
+The device table, written from the sizes, is in conveyor_devices.md beside this file. The cell holds 112 unit fingers in 14 rows, with one dummy unit at each end of each MOS row.
 
 ## Ports
 
@@ -34,19 +35,19 @@ The device table, written from the sizes, is in conveyor_devices.md beside this 
 
 ## Figures
 
-All figures come from the sign-off run of commit 48f5617 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), at the 45 points of tt, ss (high R and C), ff (low R and C), sf and fs at 3.0, 3.3 and 3.6 V and -40, 27 and 125 C, and over 40 mismatch samples at tt, 3.3 V, 27 C. The testbench is benches/tracking.sp; wp is held at VREF and at VREF +/- 0.1 V, with wn opposite.
+All figures come from the sign-off run of commit 3bf0296 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), at the 45 points of tt, ss (high R and C), ff (low R and C), sf and fs at 3.0, 3.3 and 3.6 V and -40, 27 and 125 C, and over 40 mismatch samples at tt, 3.3 V, 27 C. The testbench is benches/tracking.sp; wp is held at VREF and at VREF +/- 0.1 V, with wn opposite.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | alpha_p, least, 1 kHz to 1 MHz | at least 0.95 | 1.0128 | sf, 125 C, 3.6 V | met |
-| alpha_p, greatest, 1 kHz to 1 MHz | at most 1.05 | 1.0178 | ss, 125 C, 3.0 V | met |
-| alpha_p, least, 40 samples | at least 0.95 | 1.0043 | sample 36 | met |
-| alpha_p, greatest, 40 samples | at most 1.05 | 1.0246 | sample 27 | met |
-| alpha_n, least, 1 kHz to 1 MHz | at least 0.95 | 1.0156 | fs, -40 C, 3.0 V | met |
-| alpha_n, greatest, 1 kHz to 1 MHz | at most 1.05 | 1.0240 | sf, 125 C, 3.0 V | met |
-| alpha_n, least, 40 samples | at least 0.95 | 0.9963 | sample 37 | met |
-| alpha_n, greatest, 40 samples | at most 1.05 | 1.0388 | sample 9 | met |
-| alpha_p to 10 MHz (stretch, 12 points) | 0.95 to 1.05 | 1.0129 to 1.0332 | ff, 125 C, 3.0 V | met |
+| alpha_p, greatest, 1 kHz to 1 MHz | at most 1.05 | 1.0177 | ss, 125 C, 3.0 V | met |
+| alpha_p, least, 40 samples | at least 0.95 | 1.0004 | sample 40 | met |
+| alpha_p, greatest, 40 samples | at most 1.05 | 1.0262 | sample 21 | met |
+| alpha_n, least, 1 kHz to 1 MHz | at least 0.95 | 1.0155 | fs, -40 C, 3.0 V | met |
+| alpha_n, greatest, 1 kHz to 1 MHz | at most 1.05 | 1.0239 | sf, 125 C, 3.0 V | met |
+| alpha_n, least, 40 samples | at least 0.95 | 0.9946 | sample 39 | met |
+| alpha_n, greatest, 40 samples | at most 1.05 | 1.0386 | sample 2 | met |
+| alpha_p to 10 MHz (stretch, 12 points) | 0.95 to 1.05 | 1.0128 to 1.0330 | ff, 125 C, 3.0 V | met |
 
 The alpha_n rows are the project's own, with the limits of the alpha_p rows. The fault mirror_b (MPW one unit short) takes alpha_p to about 0.76, and the fault check catches it in the same run.
 
@@ -54,16 +55,16 @@ The alpha_n rows are the project's own, with the limits of the alpha_p rows. The
 
 | Budget | Value | Worst | Where | Status |
 |---|---|---|---|---|
-| r_x at 1 MHz with 10 pF at x, Re{(v_z - v_x)/i_x} | 100 Ohm | 562 Ohm | ss, 125 C, 3.0 V | missed |
-| alpha_p systematic error, 1 kHz to 1 MHz | 1% | +1.78% | ss, 125 C, 3.0 V | missed |
-| sigma(alpha_p), 40 samples | 0.9% | 0.49% | tt, 3.3 V, 27 C | met |
+| r_x at 1 MHz with 10 pF at x, Re{(v_z - v_x)/i_x} | 100 Ohm | 586 Ohm | ss, 125 C, 3.0 V | missed |
+| alpha_p systematic error, 1 kHz to 1 MHz | 1% | +1.77% | ss, 125 C, 3.0 V | missed |
+| sigma(alpha_p), 40 samples | 0.9% | 0.44% | tt, 3.3 V, 27 C | met |
 | wp offset at rest, no mismatch | 1 nA | 0.021 nA | ss, 125 C, 3.0 V | met |
-| wp offset at rest, 40 samples | 1 nA | 534 nA (mean 199 nA) | sample 22 | missed |
+| wp offset at rest, 40 samples | 1 nA | 711 nA (mean 280 nA) | sample 40 | missed |
 | wn offset at rest, no mismatch | 1 nA | 356 nA | fs, -40 C, 3.6 V | missed |
-| peak of \|v_x/v_z\|, 1 kHz to 1 GHz (own) | 1.3 | 1.86 | ss, -40 C, 3.6 V | missed |
-| supply current from VDD, IBIAS apart | none set | 131.8 to 135.5 uA | | measured |
+| peak of \|v_x/v_z\|, 1 kHz to 1 GHz (own) | 1.3 | 1.53 | ss, -40 C, 3.6 V | missed |
+| supply current from VDD, IBIAS apart | none set | 126.9 to 130.5 uA | | measured |
 | x against VREF after a 10 us supply ramp (own, 20 points) | 5 mV | 3.7 mV | ss, 125 C, 3.0 V | met |
-| cell area | none set | 20708 um2 (150.4 x 137.7 um) | | measured |
+| cell area | none set | 22233 um2 (162.1 x 137.2 um) | | measured |
 
 The misses are open in signoff/pending under the emulator rows that they threaten (pinch_pct, state_drift_mv, port_ring_pct). The systematic alpha_p error comes from the capacitance at x outside C1 (the M2 gate, the cascode drains and about 40 fF of wiring), which MPX charges and MPW copies. It does not threaten the alpha_p rows.
 

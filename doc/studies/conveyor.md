@@ -6,7 +6,7 @@ The conveyor has to do three things that pull against each other: copy the x cur
 
 x is loaded by 10 pF, so the follower cannot be a plain source follower: r_x C1 of 1 ns needs an effective transconductance of 10 mS. We close a loop with two integrators instead, node a (the error amplifier's output) and C1 itself. At 1 MHz the closed-loop error of such a loop is mostly a gain error, and its phase lag is set by the phase lead of the stabilising zero divided by the loop gain. The zero comes from RZ in series with the gate capacitor MCC.
 
-The large, slow PMOS output devices hang on node a, and with RZ they form a pole near the crossover. That pole limits both the crossover (5 to 10 MHz) and the damping. It is the reason for the missed r_x and peaking budgets.
+The large, slow PMOS output devices hang on node a, and with RZ they form a pole near the crossover. That pole limits both the crossover (5 to 10 MHz) and the damping. It is the reason for the missed r_x and peaking budgets. Halving the wn copy MPC, shortening RZ from 3.5 to 3.0 um and raising MCC from 10 to 11 units brought the worst peak from 1.86 to 1.53 for 4% more r_x (sign-off runs of commits 48f5617 and 3bf0296).
 
 ## Matching against length
 
@@ -19,7 +19,7 @@ The spread of alpha_p is set by the MPX/MPW pair. In the kit's mismatch models i
 | 4/3 um | 48 um2 | 1.2% |
 | 4/4 um | 64 um2 | 0.86% |
 
-We took 4/4 um. It meets the 0.9% budget (0.49% over the 40 signed-off samples), and it makes node a slow. At 4/3 um the same runs gave r_x about 15% lower at the same damping.
+We took 4/4 um. It meets the 0.9% budget (0.44% over the 40 signed-off samples), and it makes node a slow. At 4/3 um the same runs gave r_x about 15% lower at the same damping.
 
 ## A second attempt at r_x
 
@@ -33,13 +33,13 @@ We kept the simpler cell. The class-AB drive is the most promising route to the 
 
 ## Crossings
 
-The CI corners pair slow transistors with high passives and fast ones with low passives. signoff/crossings.toml adds the other two pairings, at 3.0 and 3.6 V and -40 and 125 C. `signoff sim signoff/crossings.toml tracking` on commit 48f5617 (extracted netlist) gave:
+The CI corners pair slow transistors with high passives and fast ones with low passives. signoff/crossings.toml adds the other two pairings, at 3.0 and 3.6 V and -40 and 125 C. `signoff sim signoff/crossings.toml tracking` on commit 3bf0296 (extracted netlist) gave:
 
 | Figure | Range over 12 points | Worst |
 |---|---|---|
-| alpha_p | 1.0129 to 1.0178 | ss with low passives, 125 C, 3.0 V |
-| alpha_n | 1.0158 to 1.0234 | ff with high passives, 125 C, 3.0 V |
-| r_x | 229 to 538 Ohm | ff with high passives, 125 C, 3.0 V |
+| alpha_p | 1.0128 to 1.0177 | ss with low passives, 125 C, 3.0 V |
+| alpha_n | 1.0158 to 1.0233 | ff with high passives, 125 C, 3.0 V |
+| r_x | 238 to 561 Ohm | ff with high passives, 125 C, 3.0 V |
 
 The slow-and-cold and fast-and-hot-at-low-supply crossings are already among CI's 45 points. Nothing failed at the crossings that passes in CI.
 
@@ -49,5 +49,5 @@ From a 10 us supply ramp, x settles to within 3.7 mV of VREF at every corner and
 
 ## Open
 
-- r_x (562 Ohm worst) and the follower's peaking (1.86 worst, at ss, -40 C, 3.6 V) must come down before the pinch and ringing rows of the emulator can be met.
-- The wp offset over mismatch (up to 534 nA) and the systematic wn offset (up to 356 nA) are left to the I_off servo that the second review of the plan asks for. It must null both outputs.
+- r_x (586 Ohm worst) and the follower's peaking (1.53 worst, at ss, -40 C, 3.6 V) must come down before the pinch and ringing rows of the emulator can be met.
+- The wp offset over mismatch (up to 711 nA) and the systematic wn offset (up to 356 nA) are left to the I_off servo that the second review of the plan asks for. It must null both outputs.
