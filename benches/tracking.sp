@@ -43,8 +43,6 @@ print gamma_peak
 ac dec 20 1k $fstop
 let ap = mag(i(vwp) / i(vix))
 let an = mag(i(vwn) / i(vix))
-* Each new point starts from the last one, since a fresh start by gmin stepping
-* can land on a false state of the loop.
 alter vwp dc = $&op1.wp_low
 alter vwn dc = $&op1.wn_low
 ac dec 20 1k $fstop

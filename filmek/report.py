@@ -2,20 +2,20 @@ from pathlib import Path
 
 from .circuits import TERMINALS
 from .kit import Kit
+from .netlist import instances
 
 HEADER = "<!-- written by filmek devices from {sizes}; do not edit, run make doc -->\n"
 
 
 def device_table(sizes, source="designs/memcap/sizes.toml", kit=None):
     kit = kit or Kit()
-    lines = [HEADER.format(sizes=source), f"| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
+    lines = [HEADER.format(sizes=source), "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
     for group in sizes.groups:
         for device, count in group.members.items():
             element = sizes.circuit.devices[device]
             nets = ", ".join(f"{terminal} {net}" for terminal, net in zip(TERMINALS[element.kind], element.nets))
-            width = f"{group.w:g}" if group.kind != "res" else "0.35"
-            lines.append(f"| {device} | {kit.device(group.kind)} | {width} | {group.l:g} | {count} | {group.name} | {nets} |")
-    dummies = sum(2 for group in sizes.groups if group.kind != "res")
+            lines.append(f"| {device} | {kit.device(group.kind)} | {group.w:g} | {group.l:g} | {count} | {group.name} | {nets} |")
+    dummies = sum(name.endswith(("_DL", "_DR")) for name, *_ in instances(sizes, kit))
     lines += ["", f"Each MOS row also holds one dummy unit at each end, {dummies} in all, tied to the row's rail."]
     return "\n".join(lines) + "\n"
 
