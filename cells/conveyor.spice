@@ -1,4 +1,4 @@
-* conveyor: written by filmek netlist from designs/memcap/sizes.toml; do not edit, run make netlist
+* conveyor: written by filmek netlist from designs/memcap/sizes.toml; do not edit, run make cells
 .subckt conveyor z x wp wn ib VDD VSS
 Xntail_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 XMNB_1 ib ib VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2

@@ -1,15 +1,15 @@
 import dataclasses
 
-TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "res": ("r0", "r1", "sub")}
+from .kit import KINDS
 
 
 @dataclasses.dataclass(frozen=True)
 class Device:
     kind: str
-    nets: tuple  # in the order of TERMINALS[kind]
+    nets: tuple  # in the order of the kind's terminals
 
     def net(self, terminal):
-        return self.nets[TERMINALS[self.kind].index(terminal)]
+        return self.nets[KINDS[self.kind].terminals.index(terminal)]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -23,8 +23,9 @@ def _devices(text):
     found = {}
     for line in text.strip().split("\n"):
         name, kind, *nets = line.split()
-        if len(nets) != len(TERMINALS[kind]):
-            raise ValueError(f"{name}: {kind} takes {len(TERMINALS[kind])} nets")
+        terminals = KINDS[kind].terminals
+        if len(nets) != len(terminals):
+            raise ValueError(f"{name}: {kind} takes {len(terminals)} nets")
         found[name] = Device(kind, tuple(nets))
     return found
 

@@ -28,9 +28,9 @@ def main(argv=None):
         for cell in args.cells:
             sizes = design.load(args.sizes, cell)
             if args.verb == "netlist":
-                print(netlist.write(sizes, args.out, args.sizes, kit))
+                print(netlist.write(sizes, args.out, kit))
             elif args.verb == "devices":
-                print(report.write(sizes, args.out, args.sizes, kit))
+                print(report.write(sizes, args.out, kit))
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))

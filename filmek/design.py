@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 from .circuits import CIRCUITS
-from .kit import DEVICES, LEAST
+from .kit import KINDS
 
 
 class SizesError(Exception):
@@ -25,12 +25,18 @@ class Group:
     def fingers(self):
         return sum(self.members.values())
 
+    @property
+    def dummies(self):
+        """Instance names of the dummy units at the left and right ends of the row, none for a kind without them."""
+        return (f"X{self.name}_DL", f"X{self.name}_DR") if KINDS[self.kind].dummies else ()
+
 
 @dataclasses.dataclass
 class CellSizes:
     name: str
     groups: list
     note: str = ""
+    source: str = ""  # the sizes file, as the writers name it
 
     @property
     def circuit(self):
@@ -51,20 +57,24 @@ def _number(entry, key, where):
 
 
 def _group(cell, entry, index):
-    where = f"{cell}, group {entry.get('name', index)}"
     if not isinstance(entry, dict):
-        raise SizesError(f"{where}: a group is a table")
+        raise SizesError(f"{cell}, group {index}: a group is a table, not {entry!r}")
+    where = f"{cell}, group {entry.get('name', index)}"
     name, kind, rail = entry.get("name"), entry.get("kind"), entry.get("rail")
     if not isinstance(name, str) or not name.isidentifier():
         raise SizesError(f"{where}: name must be a plain word")
-    if kind not in DEVICES:
-        raise SizesError(f"{where}: kind must be one of {', '.join(DEVICES)}, not {kind!r}")
+    if kind not in KINDS:
+        raise SizesError(f"{where}: kind must be one of {', '.join(KINDS)}, not {kind!r}")
     if not isinstance(rail, str):
         raise SizesError(f"{where}: rail names the net that dummies and the body are tied to")
     w, l = _number(entry, "w", where), _number(entry, "l", where)
-    least = LEAST[kind]
-    if w < least["w"] or l < least["l"]:
-        raise SizesError(f"{where}: w = {w} and l = {l} are below the kit's least {least['w']} and {least['l']} um")
+    spec = KINDS[kind]
+    if spec.width is not None and w != spec.width:
+        raise SizesError(f"{where}: {spec.model} is drawn {spec.width} um wide only, so w must be {spec.width}, not {w}")
+    if w < spec.least[0] or l < spec.least[1]:
+        raise SizesError(f"{where}: w = {w} and l = {l} are below the kit's least {spec.least[0]} and {spec.least[1]} um")
+    if spec.greatest and (w > spec.greatest[0] or l > spec.greatest[1]):
+        raise SizesError(f"{where}: w = {w} and l = {l} are above the kit's greatest {spec.greatest[0]} and {spec.greatest[1]} um")
     members = entry.get("members")
     if not isinstance(members, dict) or not members:
         raise SizesError(f"{where}: members maps each device to its unit fingers")
@@ -89,7 +99,7 @@ def load(path, cell):
     if not isinstance(entry, dict) or not isinstance(entry.get("group"), list):
         raise SizesError(f"{path}: no [[{cell}.group]] entries")
     groups = [_group(cell, one, index) for index, one in enumerate(entry["group"])]
-    sizes = CellSizes(cell, groups, str(entry.get("note", "")))
+    sizes = CellSizes(cell, groups, str(entry.get("note", "")), str(path))
     circuit = CIRCUITS[cell]
     sized = [device for group in groups for device in group.members]
     if len(set(sized)) != len(sized):

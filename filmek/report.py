@@ -1,27 +1,25 @@
 from pathlib import Path
 
-from .circuits import TERMINALS
-from .kit import Kit
-from .netlist import instances
+from .kit import KINDS, Kit
 
 HEADER = "<!-- written by filmek devices from {sizes}; do not edit, run make doc -->\n"
 
 
-def device_table(sizes, source="designs/memcap/sizes.toml", kit=None):
+def device_table(sizes, kit=None):
     kit = kit or Kit()
-    lines = [HEADER.format(sizes=source), "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
+    lines = [HEADER.format(sizes=sizes.source), "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
     for group in sizes.groups:
         for device, count in group.members.items():
             element = sizes.circuit.devices[device]
-            nets = ", ".join(f"{terminal} {net}" for terminal, net in zip(TERMINALS[element.kind], element.nets))
+            nets = ", ".join(f"{terminal} {net}" for terminal, net in zip(KINDS[element.kind].terminals, element.nets))
             lines.append(f"| {device} | {kit.device(group.kind)} | {group.w:g} | {group.l:g} | {count} | {group.name} | {nets} |")
-    dummies = sum(name.endswith(("_DL", "_DR")) for name, *_ in instances(sizes, kit))
+    dummies = sum(len(group.dummies) for group in sizes.groups)
     lines += ["", f"Each MOS row also holds one dummy unit at each end, {dummies} in all, tied to the row's rail."]
     return "\n".join(lines) + "\n"
 
 
-def write(sizes, folder="doc", source="designs/memcap/sizes.toml", kit=None):
+def write(sizes, folder="doc", kit=None):
     path = Path(folder) / f"{sizes.name}_devices.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(device_table(sizes, source, kit))
+    path.write_text(device_table(sizes, kit))
     return path

@@ -4,9 +4,8 @@ import subprocess
 import time
 from pathlib import Path
 
-from .circuits import TERMINALS
 from .design import Group, SizesError
-from .kit import Kit
+from .kit import KINDS, TO_GUARD, Kit
 from .netlist import instances
 
 GRID = 0.005
@@ -20,14 +19,7 @@ EDGE = 1.0  # last spine lane to the first ring
 
 # GENERATOR GEOMETRY
 # Offsets of the kit's generators for one finger (nf 1, gate contact on top only), about the ring centre.
-# The ring is set 0.02 um further out than the generator's own, so that the HVNTM of two nfets on either side of
-# one shared ring bar is 0.72 um apart (hvntm.2).
 GATE_CONTACT = {"nfet": 0.275, "pfet": 0.32}
-TO_GUARD = 0.545
-PARAMETERS = {
-    "mos": f"nf 1 m 1 topc 1 botc 0 guard 1 viagl 100 viagr 100 set_x_to_guard {TO_GUARD}",
-    "res": "nx 1 m 1 guard 1 viagl 100 viagr 100",
-}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -39,7 +31,7 @@ class Unit:
 
 
 def unit(kind, w, l):
-    if kind == "res":
+    if KINDS[kind].family == "res":
         end = l / 2 + 1.0
         return Unit((w + 1.13) / 2, l / 2 + 2.645, {"r0": (0.0, end)}, {"r1": (0.0, -end)})
     contact = GATE_CONTACT[kind]
@@ -102,22 +94,25 @@ def rows(sizes, kit=None):
     named = {name: nets for name, nets, _, _ in instances(sizes, kit)}
     found = []
     for group in sizes.groups:
-        if group.kind != "res" and (round(group.l / 0.01, 6) % 1 or round(group.w / 0.01, 6) % 1):
-            raise SizesError(f"group {group.name}: w and l must be whole multiples of 0.01 um to keep the rings on the grid")
-        terminals = TERMINALS[group.kind]
+        kind = KINDS[group.kind]
+        if kind.grid and (round(group.l / kind.grid, 6) % 1 or round(group.w / kind.grid, 6) % 1):
+            raise SizesError(f"group {group.name}: w and l must be whole multiples of {kind.grid:g} um to keep the rings on the grid")
+        if kind.rank is None:
+            raise SizesError(f"group {group.name}: {kind.family.upper()} arrays of {kind.model} are not tiled yet")
+        terminals = kind.terminals
         body = terminals[-1]
         units = {device: [f"X{device}_{index}" for index in range(1, count + 1)] for device, count in group.members.items()}
         names = [units[device].pop(0) for device in order(group)]
-        if group.kind != "res":
-            names = [f"X{group.name}_DL", *names, f"X{group.name}_DR"]
+        if group.dummies:
+            left, right = group.dummies
+            names = [left, *names, right]
         slots = [(name, dict(zip(terminals, named[name]))) for name in names]
         for name, nets in slots:
             if nets[body] != group.rail:
                 raise SizesError(f"group {group.name}: {name[1:]} has its {body} on {nets[body]}, "
                                  f"but the row's guard ring is on the rail {group.rail}")
         found.append(Row(group, unit(group.kind, group.w, group.l), slots))
-    rank = {"pfet": 0, "nfet": 1, "res": 2}
-    return sorted(found, key=lambda row: rank[row.group.kind])
+    return sorted(found, key=lambda row: KINDS[row.group.kind].rank)
 
 
 @dataclasses.dataclass
@@ -202,9 +197,8 @@ def script(sizes, gds=None, kit=None):
         shape = (group.kind, group.w, group.l)
         if shape not in shapes:
             shapes[shape] = f"unit{len(shapes)}"
-            family = "res" if group.kind == "res" else "mos"
-            lines.append(f"set {shapes[shape]} [magic::gencell_makecell sky130::{kit.device(group.kind)} "
-                         f"w {group.w:g} l {group.l:g} {PARAMETERS[family]}]")
+            kind = KINDS[group.kind]
+            lines.append(f"set {shapes[shape]} [magic::gencell_makecell {kind.gencell} w {group.w:g} l {group.l:g} {kind.generator}]")
 
     for row in layout.rows:
         lines += ["", f"# ROW {row.group.name.upper()}"]
@@ -235,7 +229,7 @@ def script(sizes, gds=None, kit=None):
     lines += ["", "# LABELS"]
     placed_nets = {net for net, *_ in layout.tracks}
     if missing := [port for port in circuit.ports if port not in placed_nets]:
-        raise ValueError(f"{circuit.name}: ports {', '.join(missing)} reach no device")
+        raise SizesError(f"{circuit.name}: ports {', '.join(missing)} reach no device")
     for net in dict.fromkeys(net for net, *_ in layout.tracks):
         if net in layout.lanes:
             spine = next(spine for spine in layout.spines if spine[0] == net)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from filmek import design
-from filmek.kit import LEAST
+from filmek.kit import KINDS
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/memcap/sizes.toml"
@@ -56,10 +56,10 @@ def test_rewritten_sizes_load_unchanged(sizes, tmp_path):
     assert [group.members for group in cell.groups] == [group["members"] for group in sizes["conveyor"]["group"]]
 
 
-@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("kind", ["nfet", "pfet", "res"])
 def test_least_size_loads(sizes, tmp_path, kind):
     group = _group(sizes, kind)
-    group["w"], group["l"] = LEAST[kind]["w"], LEAST[kind]["l"]
+    group["w"], group["l"] = KINDS[kind].least
     design.load(_write(tmp_path, sizes), "conveyor")
 
 
@@ -79,6 +79,13 @@ def test_unknown_cell():
         design.load(SIZES, "nocell")
 
 
+def test_group_not_a_table(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text('[conveyor]\ngroup = ["ntail"]\n')
+    with pytest.raises(design.SizesError, match="conveyor, group 0: a group is a table"):
+        design.load(path, "conveyor")
+
+
 # BAD GROUPS
 @pytest.mark.parametrize("count", [0, 1.5, "2", True])
 def test_bad_finger_count(sizes, tmp_path, count):
@@ -88,20 +95,26 @@ def test_bad_finger_count(sizes, tmp_path, count):
         design.load(_write(tmp_path, sizes), "conveyor")
 
 
-@pytest.mark.parametrize("kind", ["cap", "NFET", ""])
+@pytest.mark.parametrize("kind", ["mim", "NFET", ""])
 def test_bad_kind(sizes, tmp_path, kind):
     _group(sizes, "nfet")["kind"] = kind
     with pytest.raises(design.SizesError, match="kind must be one of"):
         design.load(_write(tmp_path, sizes), "conveyor")
 
 
-@pytest.mark.parametrize("kind", ["nfet", "pfet"])
-@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("kind, key", [("nfet", "w"), ("nfet", "l"), ("pfet", "w"), ("pfet", "l"), ("res", "l")])
 def test_size_below_least(sizes, tmp_path, kind, key):
     group = _group(sizes, kind)
-    group["w"], group["l"] = LEAST[kind]["w"], LEAST[kind]["l"]
-    group[key] = round(LEAST[kind][key] - 0.01, 3)
+    group["w"], group["l"] = KINDS[kind].least
+    group[key] = round(group[key] - 0.01, 3)
     with pytest.raises(design.SizesError, match="below the kit's least"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("w", [0.34, 0.36, 0.7])
+def test_resistor_width_is_the_models(sizes, tmp_path, w):
+    _group(sizes, "res")["w"] = w
+    with pytest.raises(design.SizesError, match=f"res_xhigh_po_0p35 is drawn 0.35 um wide only, so w must be 0.35, not {w}"):
         design.load(_write(tmp_path, sizes), "conveyor")
 
 
@@ -123,4 +136,21 @@ def test_device_sized_twice(sizes, tmp_path):
 def test_unknown_device(sizes, tmp_path):
     _group(sizes, "nfet")["members"]["MNONE"] = 1
     with pytest.raises(design.SizesError, match="has no device MNONE"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("kind, other", [("nfet", "pfet"), ("pfet", "nfet")])
+def test_device_in_a_group_of_another_kind(sizes, tmp_path, kind, other):
+    source, target = _group(sizes, kind), _group(sizes, other)
+    device = next(iter(source["members"]))
+    target["members"][device] = source["members"].pop(device)
+    with pytest.raises(design.SizesError, match=f"{device} is a {kind}, but group {target['name']} holds {other}"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+def test_two_groups_of_one_name(sizes, tmp_path):
+    first = _group(sizes, "nfet")
+    device = next(iter(first["members"]))
+    sizes["conveyor"]["group"].append(dict(first, members={device: first["members"].pop(device)}))
+    with pytest.raises(design.SizesError, match="has two groups of one name"):
         design.load(_write(tmp_path, sizes), "conveyor")

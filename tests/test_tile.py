@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -5,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from filmek import cli, design, netlist, tile
+from filmek import circuits, cli, design, netlist, report, tile
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/memcap/sizes.toml"
 CASES = Path(__file__).resolve().parent / "cases"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def _group(members, kind="nfet"):
@@ -78,6 +80,13 @@ def test_netlist_has_tied_dummies(sizes):
         assert all(named[end] == (group.rail,) * 4 for end in ends)
 
 
+def test_resistor_units_in_series(sizes):
+    group = sizes.group_of("RZ")
+    three = design.CellSizes(sizes.name, [dataclasses.replace(group, members={"RZ": 3})])
+    nets = [nets for _, nets, _, _ in netlist.instances(three)]
+    assert nets == [("a", "rz_1", "VSS"), ("rz_1", "rz_2", "VSS"), ("rz_2", "r", "VSS")]
+
+
 def test_tcl_rows_end_in_dummies(sizes, script):
     rows = _rows(script)
     assert sorted(rows) == sorted(group.name.upper() for group in sizes.groups)
@@ -122,6 +131,105 @@ def test_body_off_the_rail_is_refused(sizes):
     wrong = design.CellSizes(sizes.name, [design.Group(group.name, group.kind, group.w, group.l, "VDD", group.members)])
     with pytest.raises(design.SizesError, match=f"group {group.name}: .* ring is on the rail VDD"):
         tile.rows(wrong)
+
+
+def _one_nfet_group(sizes, **change):
+    group = next(group for group in sizes.groups if group.kind == "nfet")
+    return design.CellSizes(sizes.name, [dataclasses.replace(group, **change)])
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_mos_off_the_grid_is_refused(sizes, key):
+    with pytest.raises(design.SizesError, match="w and l must be whole multiples of 0.01 um"):
+        tile.rows(_one_nfet_group(sizes, **{key: 4.005}))
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_mos_on_the_grid_tiles(sizes, key):
+    placed = tile.rows(_one_nfet_group(sizes, **{key: 4.01}))
+    assert getattr(placed[0].group, key) == 4.01
+
+
+def test_port_that_reaches_no_device(monkeypatch, tmp_path, capsys):
+    spare = dataclasses.replace(circuits.CONVEYOR, ports=(*circuits.CONVEYOR.ports, "spare"))
+    monkeypatch.setitem(circuits.CIRCUITS, "conveyor", spare)
+    assert cli.main(["--sizes", str(SIZES), "tile", "--out", str(tmp_path)]) == 2
+    assert "conveyor: ports spare reach no device" in capsys.readouterr().err
+    assert not (tmp_path / "gds/conveyor.gds").exists()
+
+
+# MIM GROUPS
+# A sampling switch and its hold capacitor, with the capacitor's unit size set by each test
+HOLD = circuits.Circuit("hold", ("a", "g", "b", "VSS"), circuits._devices("""
+MS  nfet a g   b VSS
+CH  cap  b VSS
+"""))
+HOLD_SIZES = """[hold]
+[[hold.group]]
+name = "switch"
+kind = "nfet"
+w = 4.0
+l = 1.0
+rail = "VSS"
+members = {{MS = 2}}
+
+[[hold.group]]
+name = "store"
+kind = "cap"
+w = {w}
+l = {l}
+rail = "VSS"
+members = {{CH = 3}}
+"""
+
+
+@pytest.fixture
+def hold(monkeypatch, tmp_path):
+    monkeypatch.setitem(circuits.CIRCUITS, "hold", HOLD)
+
+    def load(w=10.0, l=10.0):
+        path = tmp_path / "sizes.toml"
+        path.write_text(HOLD_SIZES.format(w=w, l=l))
+        return design.load(path, "hold")
+    return load
+
+
+def test_mim_units_in_parallel_without_dummies(hold, tmp_path):
+    sizes = hold()
+    found = netlist.instances(sizes)
+    assert [name for name, *_ in found] == ["Xswitch_DL", "XMS_1", "XMS_2", "Xswitch_DR", "XCH_1", "XCH_2", "XCH_3"]
+    assert found[4:] == [(f"XCH_{index}", ("b", "VSS"), MIM, "w=10 l=10") for index in (1, 2, 3)]
+    assert netlist.subcircuit(sizes).startswith(f"* hold: written by filmek netlist from {tmp_path / 'sizes.toml'}; ")
+    table = report.device_table(sizes)
+    assert f"| CH | {MIM} | 10 | 10 | 3 | store | c0 b, c1 VSS |" in table
+    assert "2 in all" in table
+
+
+def test_mim_is_not_held_to_the_mos_grid(hold):
+    sizes = hold(4.005, 4.005)
+    assert ("XCH_1", ("b", "VSS"), MIM, "w=4.005 l=4.005") in netlist.instances(sizes)
+    with pytest.raises(design.SizesError, match="group store: MIM arrays of .* are not tiled yet"):
+        tile.rows(sizes)
+
+
+@pytest.mark.parametrize("w, l", [(2, 2), (30, 30), (2, 30), (30, 2)])
+def test_mim_at_its_limits_loads(hold, w, l):
+    group = hold(w, l).group_of("CH")
+    assert (group.w, group.l) == (w, l)
+
+
+@pytest.mark.parametrize("w, l, limit", [(1.99, 10, "below the kit's least 2.0 and 2.0"), (10, 1.99, "below"),
+                                         (30.01, 10, "above the kit's greatest 30.0 and 30.0"), (10, 30.01, "above")])
+def test_mim_past_its_limits_is_refused(hold, w, l, limit):
+    with pytest.raises(design.SizesError, match=f"hold, group store: w = {float(w)} and l = {float(l)} are {limit}"):
+        hold(w, l)
+
+
+def test_tiler_refuses_mim(hold, tmp_path, capsys):
+    hold()
+    assert cli.main(["--sizes", str(tmp_path / "sizes.toml"), "tile", "--out", str(tmp_path / "build"), "hold"]) == 2
+    assert "group store: MIM arrays of sky130_fd_pr__cap_mim_m3_1 are not tiled yet" in capsys.readouterr().err
+    assert not (tmp_path / "build/gds/hold.gds").exists()
 
 
 # MAGIC
