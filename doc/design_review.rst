@@ -32,13 +32,13 @@ These are the findings of the design review of the plan.
    * - 3
      - Under a current drive the port sees the emulator current lagging v_AB by about 1.6 ns across only 0.2 pF of its own. The loop has right-half-plane roots and a 10 uA step grows without bound.
      - high
-     - A MIM capacitor C_P of 2 to 4 pF is placed across A and B and sized for 45 degrees of phase margin with the extracted port capacitance. The change row is budgeted on C_P + C_M.
+     - A MIM capacitor C_P is placed across A and B and sized for 45 degrees of phase margin with the extracted port capacitance. The change row is budgeted on C_P + C_M. The first estimate of 2 to 4 pF was too small (R2.2 below).
      - The port_ring_pct row (step bench), when the emulator top cell is built.
    * - 4
      - I_off integrates on the port from RST release, not from the start of the gap, and the OTA and follower offsets reach x unbudgeted. The drift parts add up to two to four times the 5 mV row.
      - high
      - The V-I converter takes its reference from a sample of x held during RST, which cancels the stage offsets. The wp devices copy the x output devices in one common-centroid row, which holds the systematic I_off to 1 nA. Drift is budgeted from release to the end of the gap at 2.5 mV. The second review below adds an I_off servo (case 2) and a release order that makes the auto-zero work (case 5).
-     - The state_drift_mv row (pulse bench), when the emulator top cell is built. The stretch row state_drift_mc_mv over 40 mismatch samples.
+     - The state_drift_mv row (pulse bench), when the emulator top cell is built. The state_drift_mc_mv row over 40 mismatch samples, binding since revision 2.
    * - 5
      - The mirror areas left out the factor √2 of a pair. A 1:1 mirror of the planned area has a σ of 2.0%, so the 40 samples of the alpha_p rows can miss ±5% with a chance of 0.2 to 0.8.
      - high
@@ -67,57 +67,96 @@ These are the findings of the design review of the plan.
    * - 10
      - Stretch rows at 45 points and a rebuild and extraction for each fault put CI at about 55 of its 60 minutes on two cores.
      - medium
-     - Stretch rows run at tt, ss and ff with the extreme supplies and temperatures only (12 points). A bench run is capped at 6 s of CPU. The estimate is 45 minutes on two cores.
+     - Stretch rows run at tt, ss and ff with the extreme supplies and temperatures only (12 points). The estimate is 45 minutes on two cores. No time cap is set on a bench run, because the project limits runs by count. A run that hangs is ended by the sign-off command's own time-out, and that fails the row.
      - The CI run, which prints its elapsed time and core count at the end.
 
-Second review
--------------
+Revision 2
+----------
 
-The changed plan went through a second design review. It found six more cases, which change the rules for parts that are not built yet. Until those parts land, the rows of the benches that will cover them stand in signoff/pending.
+A second review of the plan, together with the measured conveyor, showed that the state path could not meet the pinch, change and drift rows together, that INC made the port a negative capacitance, and that the port offsets of an ordinary part fill the charge range within microseconds. The plan was revised. The state now acts on the OTA through a weak-inversion law, a lobe row was added, INC reverses the V-I converter, and an offset servo, a release sequencer and a state window were added. The locked limits gained the binding rows lobe_pct, pinch_b_pct, lobe_b_pct, pinch_mc_pct, lobe_mc_pct and state_drift_mc_mv (a stretch row before), and the stretch row lobe_inverted_pct. No limit was eased.
+
+The revised plan then went through one more review. Its five findings are listed first, followed by the six cases of the second review with the fixes now in the plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 28 8 14 28 18
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - At 125 C the state gain S is about 20 /V, and the lobe scales with C_M/C_port. With 3 pF of C_P the 6% lobe budget needs g_m0 V_L of about 250 nA, while 0.5 mV of v_e and 0.3 nA of I_off hold g_m0 to 2.6 uS within the 2.5 mV drift budget. A behavioural run gave a lobe of 2.3% against the 4% row.
+     - high
+     - Both budgets are taken at 125 C with the C_M/C_port factor. The loop and pulse drives are scaled so that x swings V_L and V_P. g_m0 is about 4 uS, v_e is budgeted at 0.3 mV and I_off at 0.25 nA. A dead band in the V-I converter is the recorded fallback.
+     - lobe_pct, lobe_b_pct and lobe_mc_pct (loop bench), state_drift_mv and state_drift_mc_mv (pulse bench), and a sizer test that fails when the two budgets cannot hold together at 125 C.
+   * - R2.2
+     - With r_x C1 of 1 ns, three further poles of 0.5 ns and C_M of 15 pF at the top of the window, a pole model gives -22, -3 and +12 degrees of port phase margin with 2, 3 and 4 pF of C_P. 45 degrees needs 6.5 pF.
+     - high
+     - The pole positions are budgeted (r_x C1 dominant, every other pole at most a quarter of it). The sizer computes the phase margin from its pole model with the state at either window edge, and C_P follows from it and is carried into the lobe and change budgets.
+     - port_ring_pct with the state at its upper edge (step bench), and a sizer test of the pole model against an ngspice AC run of the same poles.
+   * - R2.3
+     - A state window fixed in volts (63 mV) spans a g_m ratio of 3.5 at 125 C but 9 at -40 C. With the OTA capacity set at the lower edge, the OTA draws at least 179 uA at the upper edge at -40 C, and the block about 320 to 365 uA before its other circuits.
+     - high
+     - The window is defined by current. Tail replicas fed from IBIAS give the edges at I_mid/k and k I_mid, so the OTA current at the upper edge is the same at every corner and temperature.
+     - supply_ua with the state at its upper edge (supply bench), and gm_ratio over the window (tuning bench).
+   * - R2.4
+     - At 125 C a clamp that conducts because of VB must carry 26 to 130 nA at the window edge, so it still passes 10 to 20 nA 12 mV inside it. That moves VB by 11 to 13 mV over the 10 us gap.
+     - high
+     - No device that conducts because of VB is placed on the state node. A window comparator gates off the V-I converter's output in the outward direction at either edge, and the off-state leakage into C2 is budgeted at 0.5 nA at 125 C.
+     - state_drift_mv at 125 C and state_drift_mc_mv, with a case of the pulse bench that holds the state near an edge, and the V-I converter's own leakage row.
+   * - R2.5
+     - The sample of x cancels the OTA offset only at V_B0. With the port charge conserved after release, x moves by C_P (C_M - C_M0) v_os / (C_port α_p C1) as the state changes, about 0.1 v_os at a 20% change. With a 20 um2 input pair the worst of 40 samples gives 0.6 to 0.8 mV of v_e, and the drift reaches 5.9 to 6.6 mV.
+     - medium
+     - The OTA is nulled at its input during RST with A and B shorted, or its pair is sized for a σ(v_os) of 1 mV. The term has its own line in the v_e budget.
+     - state_drift_mc_mv (pulse bench, 40 samples).
+
+The six cases of the second review, with the fix in the revised plan and the state of the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
 
    * - No.
      - Case
      - Severity
-     - Status
-     - Rule for the part
+     - Fix
      - Covered by
+     - Status
    * - 1
-     - With the planned g_m0, C2 and x swing the state moves only a few mV in a 1 MHz cycle. The two branches of the loop then differ by under 3% of peak, and a fixed capacitor scores 0% on the pinch row.
+     - With the first plan's g_m0, C2 and x swing the state moves only a few mV in a 1 MHz cycle. The two branches of the loop then differ by under 3% of peak, and a fixed capacitor passes the pinch row.
      - high
-     - Not built yet (loop bench), listed as memcap:spec:pinch_pct.
-     - The loop bench also reports the lobe opening, the voltage difference between the two branches at equal charge, with a minimum well above the pinch error. g_m0 and the drift offsets are sized to meet it.
-     - The loop bench, when the emulator top cell is built.
+     - The state acts through the OTA tail in weak inversion, so g_m follows VB exponentially, and g_m0 is set from the lobe budget. The loop bench reports lobe_pct, which counts only the odd (state) part of the opening, so a fixed capacitor scores 0.
+     - lobe_pct, lobe_b_pct and lobe_mc_pct (loop bench).
+     - Open. The OTA, the state path and the loop bench are not built yet, and the three rows are pending.
    * - 2
-     - A mismatch I_off of 1% of a 10 uA branch is 100 nA, which fills the charge range within microseconds of release. Even the nominal 1 nA is 0.6 to 1.2% of q_max over 3 us, not 0.15%.
+     - A mismatch I_off of 1% of a 10 uA branch is 100 nA, which fills the charge range within microseconds of release. Even 1 nA is 0.6 to 1.2% of q_max over 3 us.
      - high
-     - Held for the conveyor. Its wp offset at rest is 0.02 nA without mismatch but 26 to 711 nA over 40 samples (stretch row conveyor_ioff_mc_na). The servo is not built yet, listed as memcap:spec:state_drift_mv.
-     - An I_off servo that nulls during RST and holds after release is part of the block. Its residue is budgeted together with mismatch, and the loop and pulse benches run over mismatch samples.
-     - The tracking bench reports the wp quiescent offset (I_off) at rest on the conveyor. The loop and pulse benches over mismatch samples, when the emulator top cell and the servo are built.
+     - An offset servo nulls the quiescent current of wp and of wn during RST, each by its own trim source, and holds the trim on a MIM capacitor after release. Its residue is budgeted at 0.25 nA.
+     - pinch_mc_pct and state_drift_mc_mv (loop and pulse benches, 40 samples), and the servo's own rows.
+     - Open. The conveyor reports the offsets that the servo must cover (stretch rows conveyor_ioff_mc_na, conveyor_ioffn_na and conveyor_ioffn_mc_na). The servo is not built yet.
    * - 3
-     - INC swaps p and n, which makes C_M negative instead of reversing the direction in which it changes.
+     - INC swapped p and n, which made C_M negative instead of reversing the direction in which it changes.
      - medium
-     - Not built yet, listed as filmek:stretch:inverted and memcap:spec:cm_change_pct.
-     - p and n stay fixed, and INC reverses the sense of the V-I converter, so C_M is positive in both modes. The modes are renamed after the direction of change.
-     - The loop and pulse benches check the sign of the capacitance and the sign of its change in both modes, when the emulator top cell is built.
+     - p and n stay fixed. INC reverses the sense of the V-I converter, so C_M is positive in both modes, and cm_change_pct is signed, so a change in the wrong direction fails.
+     - cm_change_pct, and the incremental-mode stretch rows pinch_inverted_pct, cm_change_inverted_pct and lobe_inverted_pct.
+     - Open. The V-I converter and the pulse and loop benches are not built yet.
    * - 4
-     - No bench checks terminal B, so an emulator that is not floating passes every row.
+     - No bench checked terminal B, so an emulator that is not floating would pass every row.
      - medium
-     - Fixed for the conveyor in part. alpha_n is held to 0.95 to 1.05 by binding rows of our own at the 45 points and over 40 samples, and is met. The wn offset at rest is a stretch row with the 1 nA limit of wp, and is missed (100 to 356 nA without mismatch). The B-driven loop bench is not built yet, listed as memcap:spec:pinch_pct.
-     - The tracking bench reports alpha_n (``|i_wn / i_x|``) and the wn quiescent offset with limits like those for wp. The loop bench is repeated with A held and B driven.
-     - The rows alpha_n_min, alpha_n_max, alpha_n_mc_min, alpha_n_mc_max and conveyor_ioffn_na (tracking bench). The B-driven loop bench, when the emulator top cell is built.
+     - The tracking bench holds alpha_n to the alpha_p limits and checks the sense of each copy. The loop bench is repeated with B driven and A held.
+     - alpha_n_min, alpha_n_max, alpha_n_mc_min, alpha_n_mc_max, conveyor_wp_phase_deg and conveyor_wn_phase_deg (tracking bench), pinch_b_pct and lobe_b_pct (loop bench).
+     - In part. The tracking rows are met on the conveyor (conveyor datasheet, Figures). The B-driven loop bench is not built yet.
    * - 5
-     - The auto-zero samples x while z is still clamped, so the OTA offset is not stored and the drift reaches 7 mV against the 5 mV row.
+     - The auto-zero sampled x while z was still clamped, so the OTA offset was not stored and the drift reached 7 mV against the 5 mV row.
      - high
-     - Not built yet, listed as memcap:spec:state_drift_mv.
-     - On release the z clamp opens first. z and x then settle with A and B still shorted, the sampling switch opens, and the A-B short opens last.
-     - The pulse bench with a deliberate OTA input offset in the bench, when the emulator top cell is built.
+     - A sequencer turns the falling edge of RST into fixed phases. The z clamp opens first, the sampling and servo hold switches open after z and x settle with A and B still shorted, then the A-B short opens, and the VB preset opens last.
+     - state_drift_mc_mv (pulse bench), and the sequencer's own rows.
+     - Open. The sequencer and the pulse bench are not built yet.
    * - 6
-     - Nothing keeps VB inside the state range. With 1 nA of I_off VB moves 1 V in 0.45 ms, and the OTA current can then climb past the supply row.
+     - Nothing kept VB inside the state range. With 1 nA of I_off VB moves 1 V in 0.45 ms, and the OTA current can then climb past the supply row.
      - medium
-     - Not built yet, listed as memcap:spec:supply_ua and memcap:spec:port_ring_pct.
-     - The circuit limits VB, or the control derived from it, to the state range.
-     - The supply and step benches with the integrator driven to its upper limit, when the emulator top cell is built.
+     - The state window is defined by current (R2.3), and a window comparator gates the V-I converter's output at the edges (R2.4).
+     - supply_ua and port_ring_pct with the state at its upper edge (supply and step benches).
+     - Open. The window and the two benches are not built yet.
