@@ -12,7 +12,7 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 
 Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
 
-The conveyor stage of the VDCC is built, and its rows are met in sign-off (doc/datasheet.md), but the block as a whole is not signed off. The lookup tables, the sizer and the other cells are not built yet. They stand in signoff/pending, which CI prints after every run.
+The conveyor stage of the VDCC is built. Its alpha_p and alpha_n rows are met, and its r_x and peaking budgets are not (the conveyor datasheet gives the figures and the run that made them). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The lookup tables, the sizer and the other cells are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 
@@ -36,5 +36,5 @@ The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
 | cells/ | netlists written by `make cells` and committed |
 | benches/ | ngspice testbenches |
 | signoff/ | memcap.toml, the locked memcap.limits.toml, pending, and crossings.toml for the corner crossings run outside CI |
-| tests/ | pytest, with cases/ (our own inputs), fixtures/ (files from elsewhere) and faults/ (deliberate test bugs as patches) |
-| doc/ | datasheet.md, the device tables written by `make doc`, design_review.rst and studies |
+| tests/ | pytest, with cases/ (our own inputs) and faults/ (deliberate test bugs as patches); files taken from elsewhere will go in fixtures/, and there are none yet |
+| doc/ | datasheet.md, the device tables written by `make doc`, design_review.rst, studies/, and runs/ with the figures of each run that a document cites |
