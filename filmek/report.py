@@ -7,7 +7,7 @@ HEADER = "<!-- written by filmek devices from {sizes}; do not edit, run make doc
 
 def device_table(sizes, kit=None):
     kit = kit or Kit()
-    lines = [HEADER.format(sizes=sizes.source), "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
+    lines = [HEADER.format(sizes=sizes.source), f"# {sizes.name.capitalize()} devices", "", "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
     for group in sizes.groups:
         for device, count in group.members.items():
             element = sizes.circuit.devices[device]

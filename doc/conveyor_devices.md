@@ -1,5 +1,7 @@
 <!-- written by filmek devices from designs/memcap/sizes.toml; do not edit, run make doc -->
 
+# Conveyor devices
+
 | Device | Model | Unit W (um) | L (um) | Units | Row | Nets |
 |---|---|---|---|---|---|---|
 | MNB | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 2 | 2 | ntail | d ib, g ib, s VSS, b VSS |

@@ -1,6 +1,6 @@
 # Conveyor study
 
-The conveyor has to do three things that pull against each other: copy the x current to wp within 1% with a spread under 0.9%, hold the delay from z to the current in C1 to about 1 ns (r_x of 100 Ohm with 10 pF), and stay inside the supply row of the emulator. This note records how the present sizes were reached and where they fall short. The datasheet beside it gives the signed-off figures.
+The conveyor has to do three things that pull against each other: copy the x current to wp within 1% with a spread under 0.9%, hold the delay from z to the current in C1 to about 1 ns (r_x of 100 Ohm with 10 pF), and stay inside the supply row of the emulator. This note records how the present sizes were reached and where they fall short. The conveyor datasheet gives the figures of the latest sign-off run.
 
 ## Loop
 
@@ -10,16 +10,20 @@ The large, slow PMOS output devices hang on node a, and with RZ they form a pole
 
 ## Matching against length
 
-The spread of alpha_p is set by the MPX/MPW pair. In the kit's mismatch models it depended on L far more than on area. These are exploratory ngspice runs of the schematic, 16 samples at tt, 3.3 V, 27 C, with 4 units a device; they were not kept.
+The spread of alpha_p is set by the MPX/MPW pair. In the kit's mismatch models it depends on L far more than on area. doc/studies/conveyor_matching.sh changes only the unit of the pout row (MPX, MPW and MPC, 4 units a device for MPX and MPW), rewrites the netlist and runs the tracking bench on the schematic over 40 mismatch samples at tt, 3.3 V, 27 C, and once without mismatch for r_x and peaking. The run of commit 705aedf gave these figures (doc/runs/conveyor_matching-705aedf.csv).
 
-| MPX/MPW unit | Gate area a device | sigma(alpha_p) |
-|---|---|---|
-| 8/1 um | 32 um2 | 5.1% |
-| 8/2 um | 64 um2 | 2.2% |
-| 4/3 um | 48 um2 | 1.2% |
-| 4/4 um | 64 um2 | 0.86% |
+| pout unit | Gate area a device | sigma(alpha_p) | r_x at 1 MHz | Peak of \|v_x/v_z\| |
+|---|---|---|---|---|
+| 8/1 um | 32 um2 | 2.96% | 125 Ohm | 1.25 |
+| 8/2 um | 64 um2 | 1.27% | 174 Ohm | 1.32 |
+| 4/3 um | 48 um2 | 0.69% | 291 Ohm | 1.20 |
+| 4/4 um | 64 um2 | 0.49% | 337 Ohm | 1.25 |
 
-We took 4/4 um. It meets the 0.9% budget (0.44% over the 40 signed-off samples), and it makes node a slow. At 4/3 um the same runs gave r_x about 15% lower at the same damping.
+sigma(alpha_p) is the spread of the least alpha_p from 1 kHz to 1 MHz over the 40 samples. The greatest alpha_p spreads the same to within 0.01%. The figures are on the schematic, so they read a little above the extracted cell's 0.44%.
+
+We took 4/4 um. It meets the 0.9% budget with margin, and it has the least spread of the four for its gate area. It also makes node a slow. At 4/3 um r_x is 14% lower, and the peak is lower too, but sigma(alpha_p) is 0.69%, which leaves little margin under the budget once the extracted wiring is added. MPC moves with the row, so the r_x and peak columns also carry the change of the wn copy's load on node a.
+
+An earlier set of exploratory runs (16 samples, not kept) had given about 1.7 times these spreads at every size. Those figures are withdrawn.
 
 ## A second attempt at r_x
 
@@ -29,25 +33,31 @@ A class-AB variant was also tried. In it, MNX/MNW are driven from node a through
 - After layout and extraction, in a working copy that was not committed, r_x was 55 to 193 Ohm, but the peak of |v_x/v_z| rose to 1.6 to 2.2. This was because of the wiring capacitance on nodes a, b and the mirror node (about 100 to 180 fF each).
 - ngspice also found a false operating point (node r far above VDD) at one of the 45 points, even with source stepping.
 
+Neither the variant nor these runs were kept, so its figures cannot be reproduced from the repository. They stand here as the record of the first attempt at the r_x budget.
+
 We kept the simpler cell. The class-AB drive is the most promising route to the r_x budget, once the tiler places rows by connectivity, which would shorten those nets.
 
 ## Crossings
 
-The CI corners pair slow transistors with high passives and fast ones with low passives. signoff/crossings.toml adds the other two pairings, at 3.0 and 3.6 V and -40 and 125 C. `signoff sim signoff/crossings.toml tracking` on commit 3bf0296 (extracted netlist) gave:
+The CI corners pair slow transistors with high passives and fast ones with low passives. signoff/crossings.toml adds the other two pairings, at 3.0 and 3.6 V and -40 and 125 C. `signoff sim signoff/crossings.toml tracking` on commit 705aedf (extracted netlist) gave these figures (doc/runs/crossings-705aedf.csv).
 
 | Figure | Range over 12 points | Worst |
 |---|---|---|
 | alpha_p | 1.0128 to 1.0177 | ss with low passives, 125 C, 3.0 V |
 | alpha_n | 1.0158 to 1.0233 | ff with high passives, 125 C, 3.0 V |
+| phase of either copy | 2.63 to 5.26 degrees | ss with low passives, 125 C, 3.0 V |
 | r_x | 238 to 561 Ohm | ff with high passives, 125 C, 3.0 V |
+| peak of \|v_x/v_z\| | 1.33 to 1.58 | ff with high passives, -40 C, 3.6 V |
 
-The slow-and-cold and fast-and-hot-at-low-supply crossings are already among CI's 45 points. Nothing failed at the crossings that passes in CI.
+The slow-and-cold and fast-and-hot-at-low-supply crossings are already among CI's 45 points. The peak is worse at ff with high passives (1.58) than at any CI point (1.53), so its pending row quotes it. Every other figure that CI holds is met at the crossings.
 
 ## Start-up and operating point
 
-From a 10 us supply ramp, x settles to within 3.7 mV of VREF at every corner and supply and temperature extreme (the powerup bench, 20 points in CI). In a DC operating point, gmin stepping sometimes lands on a false state of the loop for a few mismatch samples. The tracking bench therefore finds its operating point by source stepping from x at VREF. It moves the port voltages with alter, so each point starts from the last.
+From a 10 us supply ramp, x settles to within 3.7 mV of VREF at every corner and supply and temperature extreme (the powerup bench, 20 points in CI). In a DC operating point, gmin stepping sometimes lands on a false state of the loop (node r far above VDD, a below VSS) for a few mismatch samples. The tracking bench therefore turns gmin stepping off and sets a nodeset of x at VREF. ngspice first tries Newton's iteration from there, and falls back on source stepping where that does not converge. In the sign-off run of commit 705aedf the fallback was taken in 58 of the 97 tracking runs. Each AC analysis solves its operating point afresh, including those after the port voltages are moved with alter.
 
 ## Open
 
-- r_x (586 Ohm worst) and the follower's peaking (1.53 worst, at ss, -40 C, 3.6 V) must come down before the pinch and ringing rows of the emulator can be met.
-- The wp offset over mismatch (up to 711 nA) and the systematic wn offset (up to 356 nA) are left to the I_off servo that the second review of the plan asks for. It must null both outputs.
+- r_x (586 Ohm worst) and the follower's peaking (1.53 worst in CI, 1.58 at the crossing of ff with high passives) must come down before the pinch and ringing rows of the emulator can be met. Both are binding rows of the conveyor and stand in signoff/pending.
+- The wp and wn offsets at rest are left to the offset servo, which must null both outputs. Over 200 mismatch samples they reached 756 nA and 1338 nA (conveyor datasheet, Stretch rows and budgets). The wn offset is 100 to 356 nA even without mismatch, and a cascode on the wn output should lower what the servo must cover.
+- alpha_p leaves 0.95 to 1.05 below 178 to 355 Hz, against a goal of 100 Hz, because of the conductance left at x.
+- sigma(alpha_n) is 1.02% over 200 samples, so the wn copy's mirrors need more area or a lower gm/ID when the sizer takes the conveyor.
