@@ -63,22 +63,14 @@ def test_copies_are_told_apart(tmp_path, gain_p, gain_n):
     assert found["alpha_n_max"] == pytest.approx(gain_n, rel=1e-4)
 
 
+@pytest.mark.parametrize("copy, other", [("p", "n"), ("n", "p")])
 @pytest.mark.parametrize("slope", [0.3, -0.3])
-def test_least_and_greatest_over_port_voltages(tmp_path, slope):
-    found = ideal(tmp_path, f".param slope_p={slope}")
-    assert found["alpha_p_min"] == pytest.approx(0.97, rel=1e-4)
-    assert found["alpha_p_max"] == pytest.approx(1.03, rel=1e-4)
-    assert found["alpha_n_min"] == pytest.approx(1, rel=1e-4)
-    assert found["alpha_n_max"] == pytest.approx(1, rel=1e-4)
-
-
-@pytest.mark.parametrize("slope", [0.3, -0.3])
-def test_least_and_greatest_of_wn_over_port_voltages(tmp_path, slope):
-    found = ideal(tmp_path, f".param slope_n={slope}")
-    assert found["alpha_n_min"] == pytest.approx(0.97, rel=1e-4)
-    assert found["alpha_n_max"] == pytest.approx(1.03, rel=1e-4)
-    assert found["alpha_p_min"] == pytest.approx(1, rel=1e-4)
-    assert found["alpha_p_max"] == pytest.approx(1, rel=1e-4)
+def test_least_and_greatest_over_port_voltages(tmp_path, copy, other, slope):
+    found = ideal(tmp_path, f".param slope_{copy}={slope}")
+    assert found[f"alpha_{copy}_min"] == pytest.approx(0.97, rel=1e-4)
+    assert found[f"alpha_{copy}_max"] == pytest.approx(1.03, rel=1e-4)
+    assert found[f"alpha_{other}_min"] == pytest.approx(1, rel=1e-4)
+    assert found[f"alpha_{other}_max"] == pytest.approx(1, rel=1e-4)
 
 
 def test_wn_moves_against_wp(tmp_path):
