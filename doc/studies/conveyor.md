@@ -6,7 +6,7 @@ The conveyor has to do three things that pull against each other: copy the x cur
 
 x is loaded by 10 pF, so the follower cannot be a plain source follower: r_x C1 of 1 ns needs an effective transconductance of 10 mS. We close a loop with two integrators instead, node a (the error amplifier's output) and C1 itself. At 1 MHz the closed-loop error of such a loop is mostly a gain error, and its phase lag is set by the phase lead of the stabilising zero divided by the loop gain. The zero comes from RZ in series with the gate capacitor MCC.
 
-The large, slow PMOS output devices hang on node a, and with RZ they form a pole near the crossover. That pole limits both the crossover (5 to 10 MHz) and the damping. It is the reason for the missed r_x and peaking budgets. Halving the wn copy MPC, shortening RZ from 3.5 to 3.0 um and raising MCC from 10 to 11 units brought the worst peak from 1.86 to 1.53 for 4% more r_x (sign-off runs of commits 48f5617 and 3bf0296).
+The large, slow PMOS output devices hang on node a, and with RZ they form a pole near the crossover. That pole limits both the crossover and the damping. It is the reason for the missed r_x and peaking budgets. Halving the wn copy MPC, shortening RZ from 3.5 to 3.0 um and raising MCC from 10 to 11 units brought the worst peak from 1.86 to 1.53 for 4% more r_x (562 to 586 Ohm). The figures are from the tracking runs of commit 48f5617 (doc/runs/tracking-48f5617.csv) and the sign-off run of commit 705aedf, which has the sizes of the change. The bench of 48f5617 read the peak on its coarse sweep only, so its 1.86 may read slightly low.
 
 ## Matching against length
 
@@ -53,7 +53,7 @@ The slow-and-cold and fast-and-hot-at-low-supply crossings are already among CI'
 
 ## Start-up and operating point
 
-From a 10 us supply ramp, x settles to within 3.7 mV of VREF at every corner and supply and temperature extreme (the powerup bench, 20 points in CI). In a DC operating point, gmin stepping sometimes lands on a false state of the loop (node r far above VDD, a below VSS) for a few mismatch samples. The tracking bench therefore turns gmin stepping off and sets a nodeset of x at VREF. ngspice first tries Newton's iteration from there, and falls back on source stepping where that does not converge. In the sign-off run of commit 705aedf the fallback was taken in 58 of the 97 tracking runs. Each AC analysis solves its operating point afresh, including those after the port voltages are moved with alter.
+From a 10 us supply ramp, x settles to within 3.7 mV of VREF at every corner and supply and temperature extreme (the powerup bench, 20 points in CI, sign-off run of commit 705aedf). In a DC operating point, gmin stepping sometimes lands on a false state of the loop (node r far above VDD, a below VSS) for a few mismatch samples. The tracking bench therefore turns gmin stepping off and sets a nodeset of x at VREF. ngspice first tries Newton's iteration from there, and falls back on source stepping where that does not converge. In the sign-off run of commit 705aedf the fallback was taken in 58 of the 97 tracking runs. Each AC analysis solves its operating point afresh, including those after the port voltages are moved with alter.
 
 ## Open
 
