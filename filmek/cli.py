@@ -1,11 +1,18 @@
 import argparse
 import sys
+from pathlib import Path
 
 from . import design, netlist, report
 from .kit import KitError, Kit
 
 CELLS = ("conveyor",)
 SIZES = "designs/memcap/sizes.toml"
+
+
+def _write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 def main(argv=None):
@@ -28,9 +35,9 @@ def main(argv=None):
         for cell in args.cells:
             sizes = design.load(args.sizes, cell)
             if args.verb == "netlist":
-                print(netlist.write(sizes, args.out, kit))
+                print(_write(Path(args.out) / f"{cell}.spice", netlist.subcircuit(sizes, kit)))
             elif args.verb == "devices":
-                print(report.write(sizes, args.out, kit))
+                print(_write(Path(args.out) / f"{cell}_devices.md", report.device_table(sizes, kit)))
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))

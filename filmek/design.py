@@ -25,6 +25,10 @@ class Group:
     def fingers(self):
         return sum(self.members.values())
 
+    def units(self, device):
+        """Instance names of a member's unit fingers."""
+        return [f"X{device}_{index}" for index in range(1, self.members[device] + 1)]
+
     @property
     def dummies(self):
         """Instance names of the dummy units at the left and right ends of the row, none for a kind without them."""

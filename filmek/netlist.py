@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from .kit import KINDS, Kit
 
 HEADER = "* {cell}: written by filmek netlist from {sizes}; do not edit, run make cells\n"
@@ -14,14 +12,14 @@ def instances(sizes, kit=None):
         model = kit.device(group.kind)
         size = f"l={group.l:g}" if kind.width else f"w={group.w:g} l={group.l:g}"
         units = []
-        for device, count in group.members.items():
+        for device in group.members:
             nets = sizes.circuit.devices[device].nets
-            names = [f"X{device}_{index}" for index in range(1, count + 1)]
+            names = group.units(device)
             if not kind.series:
                 units += [(name, nets, model, size) for name in names]
                 continue
             # Units in series, so inner nodes are named after the device.
-            ends = [nets[0], *(f"{device.lower()}_{index}" for index in range(1, count)), nets[1]]
+            ends = [nets[0], *(f"{device.lower()}_{index}" for index in range(1, len(names))), nets[1]]
             units += [(name, (ends[index], ends[index + 1], *nets[2:]), model, size) for index, name in enumerate(names)]
         dummies = [(name, (group.rail,) * len(kind.terminals), model, size) for name in group.dummies]
         found += dummies[:1] + units + dummies[1:]
@@ -35,10 +33,3 @@ def subcircuit(sizes, kit=None):
         lines.append(f"{name} {' '.join(nets)} {model} {size}")
     lines.append(f".ends {circuit.name}")
     return "\n".join(lines) + "\n"
-
-
-def write(sizes, folder="cells", kit=None):
-    path = Path(folder) / f"{sizes.name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subcircuit(sizes, kit))
-    return path

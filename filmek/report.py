@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from .kit import KINDS, Kit
 
 HEADER = "<!-- written by filmek devices from {sizes}; do not edit, run make doc -->\n"
@@ -16,10 +14,3 @@ def device_table(sizes, kit=None):
     dummies = sum(len(group.dummies) for group in sizes.groups)
     lines += ["", f"Each MOS row also holds one dummy unit at each end, {dummies} in all, tied to the row's rail."]
     return "\n".join(lines) + "\n"
-
-
-def write(sizes, folder="doc", kit=None):
-    path = Path(folder) / f"{sizes.name}_devices.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(device_table(sizes, kit))
-    return path

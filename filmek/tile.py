@@ -101,7 +101,7 @@ def rows(sizes, kit=None):
             raise SizesError(f"group {group.name}: {kind.family.upper()} arrays of {kind.model} are not tiled yet")
         terminals = kind.terminals
         body = terminals[-1]
-        units = {device: [f"X{device}_{index}" for index in range(1, count + 1)] for device, count in group.members.items()}
+        units = {device: group.units(device) for device in group.members}
         names = [units[device].pop(0) for device in order(group)]
         if group.dummies:
             left, right = group.dummies

@@ -65,25 +65,12 @@ EOF
   )
 
   # SIMULATION
-  # signoff sim also exits 1 when a row is missed, as the short units miss alpha_p_mc_max.
-  # So 1 is taken only when every run printed its figures and every row was judged.
+  # signoff sim exits 1 when a row is missed, as the short units miss alpha_p_mc_max. A run that fails
+  # leaves no value in values.csv, and the figures below refuse a missing sample.
   echo "pout $size um: $command" >&2
   status=0
   (cd "$copy" && $command > sim.log 2>&1) || status=$?
-  if (( status > 1 )) || ! python3 - "$copy/sim.log" <<'EOF'
-import re
-import sys
-
-lines = open(sys.argv[1]).read().splitlines()
-number = r"-?[\d.]+(e[+-]?\d+)?"
-figure = re.compile(rf"\w+={number}(\.\.{number}\(sigma {number}\))?")
-runs = [re.fullmatch(r"tracking [^:]+: (.*)", line) for line in lines if line.startswith("tracking ")]
-rows = [line for line in lines if line.startswith("row ")]
-healthy = runs and all(run and all(figure.fullmatch(word) for word in run[1].split(", ")) for run in runs)
-judged = rows and all(re.match(r"row \w+, (met|missed|measured) on the schematic: ", line) for line in rows)
-sys.exit(0 if healthy and judged and lines and lines[-1].startswith("Not a sign-off.") else 1)
-EOF
-  then
+  if (( status > 1 )); then
     echo "conveyor_matching: signoff sim failed for pout $size um (exit $status), see $copy/sim.log" >&2
     exit 1
   fi
