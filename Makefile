@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 .DEFAULT_GOAL := all
-.PHONY: all cells doc netlist layout signoff test clean
+.PHONY: all cells doc cases luts netlist layout signoff test clean
 
 all: signoff
 
@@ -12,6 +12,15 @@ cells:
 # The committed device tables, held equal to the built ones in the same way.
 doc:
 	$(PYTHON) -m filmek devices
+
+# The lookup tables over devices, corners and temperatures, and the mismatch fit; build output only.
+luts:
+	$(PYTHON) -m filmek luts
+
+# The small table of the unit tests, committed.
+cases:
+	$(PYTHON) -m filmek luts --small --corners tt --temperatures 27 --out tests/cases/luts
+	rm -rf tests/cases/luts/run
 
 netlist:
 	$(PYTHON) -m filmek netlist --out build/cells

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, report
+from . import design, luts, netlist, report, spice
 from .kit import KitError, Kit
 
 CELLS = ("conveyor",)
@@ -29,9 +29,21 @@ def main(argv=None):
     tiled = verbs.add_parser("tile", help="write build/tcl/CELL.tcl and run Magic to build/gds/CELL.gds")
     tiled.add_argument("--out", default="build")
     tiled.add_argument("cells", nargs="*", default=list(CELLS))
+    tabulated = verbs.add_parser("luts", help="run ngspice over the devices, corners and temperatures into build/luts")
+    tabulated.add_argument("--out", default="build/luts")
+    tabulated.add_argument("-j", "--jobs", type=int, default=None, help="runs at a time (default: the cores this process may use)")
+    tabulated.add_argument("--small", action="store_true", help="the coarse grid of the unit-test table")
+    tabulated.add_argument("--devices", nargs="+", default=list(luts.DEVICES))
+    tabulated.add_argument("--corners", nargs="+", default=list(luts.CORNERS), choices=luts.CORNERS)
+    tabulated.add_argument("--temperatures", nargs="+", type=float, default=list(luts.TEMPERATURES))
     args = parser.parse_args(argv)
     try:
         kit = Kit(args.kit)
+        if args.verb == "luts":
+            command = "filmek " + " ".join(sys.argv[1:] if argv is None else argv)
+            grid = luts.SMALL if args.small else luts.FULL
+            luts.build(kit, args.out, args.devices, args.corners, args.temperatures, grid, args.jobs, command)
+            return 0
         for cell in args.cells:
             sizes = design.load(args.sizes, cell)
             if args.verb == "netlist":
@@ -41,7 +53,7 @@ def main(argv=None):
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))
-    except (KitError, design.SizesError) as error:
+    except (KitError, design.SizesError, luts.LutError, spice.SpiceError) as error:
         print(f"filmek: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,312 @@
+import concurrent.futures
+import dataclasses
+import json
+import os
+import shutil
+import subprocess
+import time
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from . import spice
+from .kit import KINDS, Kit
+
+DEVICES = ("nfet", "pfet")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdb", "cdd")
+UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "cgg": "F", "cgs": "F", "cgd": "F", "cdb": "F", "cdd": "F"}
+
+# Currents and conductances are interpolated along VGS in the log domain, through asinh so that a zero or a
+# small negative leakage stays finite. gds spans decades along VDS too.
+FLOOR = 1e-18
+ALONG_VGS_LOG = ("id", "gm", "gds", "gmb")
+ALONG_BIAS_LOG = ("gds",)
+
+# Snapping to a node, and the slack at either end of an axis, in V or um.
+TOUCH = 1e-9
+
+
+class LutError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Grid:
+    lengths: tuple  # um
+    width: float  # um, one unit finger
+    vgs: tuple  # start, stop, step in V, magnitudes for the pfet
+    vds: tuple
+    vsb: tuple
+
+    def axis(self, name):
+        start, stop, step = getattr(self, name)
+        return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
+
+
+FULL = Grid((0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0), 4.0, (0.0, 3.6, 0.05), (0.0, 3.6, 0.1), (0.0, 1.8, 0.3))
+SMALL = Grid((0.5, 1.0, 4.0), 4.0, (0.0, 3.6, 0.1), (0.0, 3.6, 0.3), (0.0, 1.8, 0.9))
+
+
+def name(device, corner, temperature):
+    return f"{device}_{corner}_{temperature:g}"
+
+
+# DECK
+def deck(kit, device, corner, temperature, grid):
+    model = kit.device(device)
+    sign = 1 if device == "nfet" else -1
+    lines = [f"* lookup table of {model}, {corner}, {temperature:g} C", f".lib {kit.models} {corner}", f".temp {temperature:g}",
+             "Vd d 0 0", "Vg g 0 0", "Vb b 0 0"]
+    for index, length in enumerate(grid.lengths):
+        lines.append(f"X{index} d g 0 b {model} w={grid.width:g} l={length:g}")
+    vectors = ["v(d)"] + [f"@m.x{index}.m{model}[{parameter}]" for index in range(len(grid.lengths)) for parameter in PARAMETERS]
+    vgs, vds = grid.vgs, grid.vds
+    sweep = f"dc vg 0 {sign * vgs[1]:g} {sign * vgs[2]:g} vd 0 {sign * vds[1]:g} {sign * vds[2]:g}"
+    lines += [".control", "save " + " ".join(vectors)]
+    for index, vsb in enumerate(grid.axis("vsb")):
+        lines += [f"alter vb dc={-sign * vsb:g}", sweep, f"write vsb{index}.raw"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice's own names; the capacitances are combined in _quantities
+PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdb", "cdd", "capbd", "cgso", "cgdo", "cgbo")
+
+
+def _quantities(raw, prefix):
+    """Table quantities of one device from its ngspice vectors. ngspice gives the pfet's id and vth as magnitudes.
+
+    Gate capacitances include the overlaps. cdb is the drain junction plus the intrinsic drain-to-bulk part and
+    cdd the whole drain node; both have no diffusion area, as in the netlist, so the layout's junctions come from
+    extraction.
+    """
+    get = lambda parameter: raw[f"{prefix}[{parameter}]"]  # noqa: E731
+    return {
+        "id": get("id"),
+        "gm": get("gm"),
+        "gds": get("gds"),
+        "gmb": get("gmbs"),
+        "vth": get("vth"),
+        "cgg": get("cgg") + get("cgso") + get("cgdo") + get("cgbo"),
+        "cgs": -get("cgs") + get("cgso"),
+        "cgd": -get("cgd") + get("cgdo"),
+        "cdb": get("capbd") - get("cdb"),
+        "cdd": get("cdd") + get("cgdo") + get("capbd"),
+    }
+
+
+def _ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line.strip(" *") for line in done.stdout.splitlines() if "ngspice-" in line]
+    return lines[0] if lines else "unknown"
+
+
+def build_one(kit, device, corner, temperature, grid, out, command=""):
+    """Run one device, corner and temperature in its own folder and write its table."""
+    title = name(device, corner, temperature)
+    folder = Path(out) / "run" / title
+    if folder.exists():
+        shutil.rmtree(folder)
+    spice.run(deck(kit, device, corner, temperature, grid), folder)
+    model = kit.device(device)
+    sign = 1 if device == "nfet" else -1
+    vgs, vds, vsb = grid.axis("vgs"), grid.axis("vds"), grid.axis("vsb")
+    shape = (len(grid.lengths), len(vsb), len(vds), len(vgs))
+    data = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    for step in range(len(vsb)):
+        raw = spice.read_raw(folder / f"vsb{step}.raw")
+        points = len(raw.get("v(v-sweep)", ()))
+        if points != len(vds) * len(vgs):
+            raise LutError(f"{title}: the sweep gave {points} points, not {len(vds)} x {len(vgs)}")
+        # vg is the inner sweep and vd the outer one
+        swept_gate = sign * raw["v(v-sweep)"].reshape(len(vds), len(vgs))
+        swept_drain = sign * raw["v(d)"].reshape(len(vds), len(vgs))
+        if np.abs(swept_gate - vgs[None, :]).max() > 1e-6 or np.abs(swept_drain - vds[:, None]).max() > 1e-6:
+            raise LutError(f"{title}: the swept voltages are not the table's grid")
+        for index in range(len(grid.lengths)):
+            for quantity, values in _quantities(raw, f"@m.x{index}.m{model}").items():
+                data[quantity][index, step] = values.reshape(len(vds), len(vgs))
+    settings = {
+        "kit": kit.name, "models": str(kit.models), "device": device, "model": model, "corner": corner,
+        "temperature": temperature, "width": grid.width, "lengths": list(grid.lengths),
+        "vgs": list(grid.vgs), "vds": list(grid.vds), "vsb": list(grid.vsb), "units": UNITS,
+        "ngspice": _ngspice_version(), "written_by": command or "filmek luts",
+        "signs": "magnitudes: the pfet's axes are VSG, VSD and VBS, and its id flows from source to drain",
+    }
+    path = Path(out) / f"{title}.npz"
+    arrays = {quantity: values.astype(np.float32) for quantity, values in data.items()}
+    np.savez(path, lengths=np.array(grid.lengths), vsb=vsb, vds=vds, vgs=vgs, settings=json.dumps(settings), **arrays)
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+    return path
+
+
+def build(kit, out, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES, grid=FULL, jobs=None, command=""):
+    """Every table, one ngspice process a run, jobs runs at a time."""
+    for device in devices:
+        if device not in DEVICES:
+            raise LutError(f"no table is made for device {device!r}; FILMEK tabulates {', '.join(DEVICES)}")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    runs = [(device, corner, temperature) for device in devices for corner in corners for temperature in temperatures]
+    jobs = jobs or len(os.sched_getaffinity(0))
+    started = time.monotonic()
+    paths = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        pending = {pool.submit(build_one, kit, *run, grid, out, command): run for run in runs}
+        for count, future in enumerate(concurrent.futures.as_completed(pending), 1):
+            device, corner, temperature = pending[future]
+            paths.append(future.result())
+            print(f"luts: {count}/{len(runs)} {device} {corner} {temperature:g} C, {time.monotonic() - started:.0f} s", flush=True)
+    return sorted(paths)
+
+
+# ACCESS
+def _along(nodes, values, x, axis_name, log=False):
+    """values interpolated along their first axis at x, a node's own values exactly on a node."""
+    if x < nodes[0] - TOUCH or x > nodes[-1] + TOUCH:
+        raise LutError(f"{axis_name} = {x:g} is outside the table ({nodes[0]:g} to {nodes[-1]:g})")
+    hit = np.flatnonzero(np.abs(nodes - x) <= TOUCH)
+    if hit.size:
+        return values[hit[0]]
+    if log:
+        return FLOOR * np.sinh(PchipInterpolator(nodes, np.arcsinh(values / FLOOR), axis=0)(x))
+    return PchipInterpolator(nodes, values, axis=0)(x)
+
+
+class Table:
+    """One device at one corner and temperature; voltages in V, lengths and widths in um."""
+
+    def __init__(self, settings, lengths, vsb, vds, vgs, data, source="table"):
+        self.settings = settings
+        self.lengths = np.asarray(lengths, dtype=float)
+        self.vsb = np.asarray(vsb, dtype=float)
+        self.vds = np.asarray(vds, dtype=float)
+        self.vgs = np.asarray(vgs, dtype=float)
+        self.data = {quantity: np.asarray(data[quantity], dtype=float) for quantity in QUANTITIES}
+        self.source = source
+        shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
+        for quantity, values in self.data.items():
+            if values.shape != shape:
+                raise LutError(f"{source}: {quantity} has shape {values.shape}, not {shape}")
+            if not np.isfinite(values).all():
+                raise LutError(f"{source}: {quantity} holds values that are not finite")
+        for axis_name in ("vsb", "vds", "vgs", "lengths"):
+            nodes = getattr(self, axis_name)
+            if len(nodes) < 2 or np.any(np.diff(nodes) <= 0):
+                raise LutError(f"{source}: axis {axis_name} is not rising")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise LutError(f"{path}: no such table; run make luts")
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                settings = json.loads(str(stored["settings"]))
+                return cls(settings, stored["lengths"], stored["vsb"], stored["vds"], stored["vgs"],
+                           {quantity: stored[quantity] for quantity in QUANTITIES}, source=str(path))
+        except LutError:
+            raise
+        except (OSError, ValueError, KeyError, zipfile.BadZipFile, json.JSONDecodeError) as error:
+            raise LutError(f"{path}: garbled table ({type(error).__name__}: {error})") from None
+
+    @property
+    def width(self):
+        return float(self.settings["width"])
+
+    def _length(self, l):
+        hit = np.flatnonzero(np.abs(self.lengths - l) <= TOUCH)
+        if hit.size:
+            return hit[0]
+        if l < self.lengths[0] - TOUCH or l > self.lengths[-1] + TOUCH:
+            raise LutError(f"l = {l:g} um is outside the table ({self.lengths[0]:g} to {self.lengths[-1]:g} um)")
+        raise LutError(f"l = {l:g} um is not a table length ({', '.join(f'{x:g}' for x in self.lengths)} um)")
+
+    def line(self, quantity, l, vds, vsb=0.0):
+        """quantity over the table's VGS nodes at one length, VDS and VSB."""
+        if quantity not in QUANTITIES:
+            raise LutError(f"{quantity!r} is not a table quantity ({', '.join(QUANTITIES)})")
+        block = self.data[quantity][self._length(l)]
+        log = quantity in ALONG_BIAS_LOG
+        block = _along(self.vsb, block, vsb, "vsb", log)
+        return _along(self.vds, block, vds, "vds", log)
+
+    def lookup(self, quantity, l, vgs, vds, vsb=0.0, w=None):
+        """quantity at one bias point, for a device of width w (the unit width if none); charges and currents scale with w."""
+        line = self.line(quantity, l, vds, vsb)
+        value = float(_along(self.vgs, line, vgs, "vgs", quantity in ALONG_VGS_LOG))
+        return value if w is None or quantity == "vth" else value * w / self.width
+
+    def point(self, l, vgs, vds, vsb=0.0, w=None):
+        return {quantity: self.lookup(quantity, l, vgs, vds, vsb, w) for quantity in QUANTITIES}
+
+    def _solve(self, curve, target, low, high):
+        return brentq(lambda vgs: curve(vgs) - target, low, high, xtol=1e-9)
+
+    def at_gmid(self, gmid, l, vds, vsb=0.0, w=None):
+        """The bias point where gm/ID = gmid on the branch above the peak of gm/ID (moderate to strong inversion)."""
+        current = self.line("id", l, vds, vsb)
+        gm = self.line("gm", l, vds, vsb)
+        ratio = np.where(current > 0, gm / np.where(current > 0, current, 1), 0)
+        peak = int(np.argmax(ratio))
+        upper = ratio[peak:]
+        if gmid > upper[0] or gmid < upper.min():
+            raise LutError(f"gm/ID = {gmid:g} /V is outside the table at l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V "
+                           f"({upper.min():.3g} to {upper[0]:.3g} /V on the branch above the peak)")
+        after = peak + int(np.flatnonzero(upper <= gmid)[0])
+        if after == peak:
+            vgs = self.vgs[peak]
+        else:
+            curve = lambda vgs: (self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb))  # noqa: E731
+            vgs = self._solve(curve, gmid, self.vgs[after - 1], self.vgs[after])
+        found = self.point(l, vgs, vds, vsb, w)
+        found["vgs"] = vgs
+        return found
+
+    def at_density(self, density, l, vds, vsb=0.0, w=None):
+        """The bias point where ID/W = density, in A/um."""
+        current = self.line("id", l, vds, vsb) / self.width
+        if not np.all(np.diff(current) > 0):
+            raise LutError(f"ID/W does not rise with vgs at l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
+        if density < current[0] or density > current[-1]:
+            raise LutError(f"id/w = {density:g} A/um is outside the table at l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V "
+                           f"({current[0]:.3g} to {current[-1]:.3g} A/um)")
+        after = int(np.flatnonzero(current >= density)[0])
+        if current[after] == density:
+            vgs = self.vgs[after]
+        else:
+            curve = lambda vgs: np.log(self.lookup("id", l, vgs, vds, vsb) / self.width)  # noqa: E731
+            vgs = self._solve(curve, np.log(density), self.vgs[after - 1], self.vgs[after])
+        found = self.point(l, vgs, vds, vsb, w)
+        found["vgs"] = vgs
+        return found
+
+
+class Tables:
+    """The built tables of one kit in a folder, loaded as they are asked for."""
+
+    def __init__(self, folder="build/luts", kit=None):
+        self.folder = Path(folder)
+        self.kit = kit or Kit()
+        self._loaded = {}
+
+    def table(self, device, corner, temperature):
+        if device not in DEVICES:
+            raise LutError(f"no table for device {device!r}; FILMEK tabulates {', '.join(DEVICES)}")
+        if corner not in CORNERS:
+            raise LutError(f"no table for corner {corner!r}; the corners are {', '.join(CORNERS)}")
+        key = (device, corner, float(temperature))
+        if key not in self._loaded:
+            table = Table.load(self.folder / f"{name(device, corner, temperature)}.npz")
+            for field, wanted in (("kit", self.kit.name), ("model", KINDS[device].model), ("device", device),
+                                  ("corner", corner), ("temperature", temperature)):
+                if table.settings.get(field) != wanted:
+                    raise LutError(f"{table.source}: {field} is {table.settings.get(field)!r}, not {wanted!r}")
+            self._loaded[key] = table
+        return self._loaded[key]
+

@@ -1,0 +1,205 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from filmek import cli, luts
+from filmek.kit import Kit, KitError
+from filmek.luts import QUANTITIES, LutError, Table, Tables
+
+CASES = Path(__file__).resolve().parent / "cases/luts"
+
+
+@pytest.fixture(scope="module")
+def nfet():
+    return Table.load(CASES / "nfet_tt_27.npz")
+
+
+@pytest.fixture(scope="module")
+def pfet():
+    return Table.load(CASES / "pfet_tt_27.npz")
+
+
+def synthetic(ratio, step=0.1):
+    """A table of one length whose gm/ID takes the given values at VGS nodes 0, step, 2 step, ..."""
+    vgs = np.arange(len(ratio)) * step
+    current = 1e-6 * np.exp(vgs)
+    shape = (2, 2, 2, len(vgs))
+    data = {quantity: np.ones(shape) for quantity in QUANTITIES}
+    data["id"] = np.broadcast_to(current, shape).copy()
+    data["gm"] = np.broadcast_to(current * np.asarray(ratio), shape).copy()
+    settings = {"width": 4.0, "kit": "sky130A"}
+    return Table(settings, [1.0, 2.0], [0.0, 1.8], [0.0, 3.6], vgs, data)
+
+
+# THE COMMITTED CASE
+def test_case_was_written_by_filmek(nfet, pfet):
+    for table, device in ((nfet, "nfet"), (pfet, "pfet")):
+        assert table.settings["device"] == device
+        assert table.settings["corner"] == "tt" and table.settings["temperature"] == 27
+        assert table.settings["written_by"].startswith("filmek luts --small")
+
+
+def test_grid_points_come_back_exactly(nfet):
+    for il in (0, len(nfet.lengths) - 1):
+        for ib in (0, len(nfet.vsb) - 1):
+            for id_ in (1, len(nfet.vds) - 1):
+                for ig in (0, 17, len(nfet.vgs) - 1):
+                    point = nfet.point(nfet.lengths[il], nfet.vgs[ig], nfet.vds[id_], nfet.vsb[ib])
+                    for quantity in QUANTITIES:
+                        assert point[quantity] == nfet.data[quantity][il, ib, id_, ig]
+
+
+def test_pfet_is_tabulated_as_magnitudes(pfet):
+    point = pfet.point(1.0, 1.5, 1.8)
+    assert point["id"] > 1e-6 and point["gm"] > 0 and point["vth"] > 0.5
+    assert point["cgg"] > point["cgs"] > point["cgd"] > 0
+
+
+def test_width_scales_currents_and_capacitances(nfet):
+    unit = nfet.point(1.0, 1.25, 1.65, 0.45)
+    double = nfet.point(1.0, 1.25, 1.65, 0.45, w=8.0)
+    assert double["id"] == pytest.approx(2 * unit["id"])
+    assert double["cgg"] == pytest.approx(2 * unit["cgg"])
+    assert double["vth"] == unit["vth"]
+
+
+# RANGE LIMITS
+@pytest.mark.parametrize("axis, low, high", [("vgs", 0.0, 3.6), ("vds", 0.0, 3.6), ("vsb", 0.0, 1.8)])
+def test_each_bias_axis_ends_at_its_limit(nfet, axis, low, high):
+    bias = {"vgs": 1.2, "vds": 1.8, "vsb": 0.0}
+    for inside in (low, high):
+        nfet.lookup("gm", 1.0, **{**bias, axis: inside})
+    for outside in (low - 0.001, high + 0.001):
+        with pytest.raises(LutError, match=rf"^{axis} = .* outside the table"):
+            nfet.lookup("gm", 1.0, **{**bias, axis: outside})
+
+
+def test_length_axis(nfet):
+    for outside in (0.49, 4.01):
+        with pytest.raises(LutError, match=r"^l = .* outside the table"):
+            nfet.lookup("gm", outside, 1.2, 1.8)
+    with pytest.raises(LutError, match=r"^l = 0.7 um is not a table length"):
+        nfet.lookup("gm", 0.7, 1.2, 1.8)
+
+
+def test_unknown_quantity(nfet):
+    with pytest.raises(LutError, match="gmoverid"):
+        nfet.lookup("gmoverid", 1.0, 1.2, 1.8)
+
+
+# MISSING AND GARBLED TABLES
+def test_missing_table(tmp_path):
+    with pytest.raises(LutError, match="no such table"):
+        Table.load(tmp_path / "nfet_tt_27.npz")
+    with pytest.raises(LutError, match="no such table"):
+        Tables(tmp_path).table("nfet", "ss", 125)
+
+
+def test_garbled_tables(tmp_path):
+    text = tmp_path / "text.npz"
+    text.write_text("id gm gds\n1 2 3\n")
+    cut = tmp_path / "cut.npz"
+    cut.write_bytes((CASES / "nfet_tt_27.npz").read_bytes()[:50000])
+    with np.load(CASES / "nfet_tt_27.npz") as stored:
+        arrays = dict(stored)
+    short = tmp_path / "short.npz"
+    np.savez(short, **{key: value for key, value in arrays.items() if key != "gds"})
+    shape = tmp_path / "shape.npz"
+    np.savez(shape, **{**arrays, "gm": arrays["gm"][:, :, :, :-1]})
+    empty = tmp_path / "empty.npz"
+    np.savez(empty, **{**arrays, "id": np.full_like(arrays["id"], np.nan)})
+    for path, why in ((text, "garbled"), (cut, "garbled"), (short, "garbled.*gds"), (shape, "gm has shape"), (empty, "not finite")):
+        with pytest.raises(LutError, match=why):
+            Table.load(path)
+
+
+def test_table_of_another_kit_or_corner_is_refused(tmp_path):
+    with np.load(CASES / "nfet_tt_27.npz") as stored:
+        arrays = dict(stored)
+    settings = json.loads(str(arrays["settings"]))
+    np.savez(tmp_path / "nfet_tt_27.npz", **{**arrays, "settings": json.dumps({**settings, "kit": "nokit"})})
+    np.savez(tmp_path / "nfet_ss_27.npz", **arrays)
+    with pytest.raises(LutError, match="kit is 'nokit'"):
+        Tables(tmp_path).table("nfet", "tt", 27)
+    with pytest.raises(LutError, match="corner is 'tt', not 'ss'"):
+        Tables(tmp_path).table("nfet", "ss", 27)
+    assert Tables(CASES).table("pfet", "tt", 27).settings["device"] == "pfet"
+
+
+def test_unknown_device_and_kit(tmp_path, capsys):
+    with pytest.raises(LutError, match="nmos"):
+        Tables(CASES).table("nmos", "tt", 27)
+    with pytest.raises(LutError, match="res"):
+        luts.build(Kit(), tmp_path, devices=("res",))
+    with pytest.raises(KitError, match="nokit"):
+        luts.build(Kit("nokit"), tmp_path)
+    assert cli.main(["--kit", "nokit", "luts", "--out", str(tmp_path)]) == 2
+    assert cli.main(["luts", "--devices", "nmos", "--out", str(tmp_path)]) == 2
+    assert "nmos" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.npz"))
+
+
+# LOOK-UPS BY GM/ID AND CURRENT DENSITY
+@pytest.mark.parametrize("ratio, low, high", [
+    ([5, 10, 15, 19.9, 20.1, 19.8, 15, 10, 8, 6, 4], 0.4, 0.5),
+    ([5, 10, 15, 19.8, 20.1, 19.9, 15, 10, 8, 6, 4], 0.5, 0.6),
+])
+def test_gmid_takes_the_branch_above_the_peak(ratio, low, high):
+    table = synthetic(ratio)
+    found = table.at_gmid(19.85, 1.0, 1.8)
+    assert low < found["vgs"] < high
+    assert found["gm"] / found["id"] == pytest.approx(19.85, rel=1e-6)
+
+
+def test_gmid_outside_the_branch():
+    table = synthetic([5, 10, 15, 19.9, 20.1, 19.8, 15, 10, 8, 6, 4])
+    for outside in (20.2, 3.9):
+        with pytest.raises(LutError, match=r"gm/ID = .* outside the table"):
+            table.at_gmid(outside, 1.0, 1.8)
+    assert table.at_gmid(20.1, 1.0, 1.8)["vgs"] == pytest.approx(0.4)
+    assert table.at_gmid(4.0, 1.0, 1.8)["vgs"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("gmid", [5, 10, 15, 18])
+def test_gmid_round_trip(nfet, gmid):
+    found = nfet.at_gmid(gmid, 1.0, 1.2, 0.3)
+    again = nfet.point(1.0, found["vgs"], 1.2, 0.3)
+    assert again["gm"] / again["id"] == pytest.approx(gmid, rel=1e-6)
+
+
+def test_density_round_trip_and_limits(pfet):
+    found = pfet.at_density(1e-7, 4.0, 1.8, w=8.0)
+    assert found["id"] == pytest.approx(8.0 * 1e-7, rel=1e-6)
+    top = pfet.line("id", 4.0, 1.8)[-1] / pfet.width
+    for outside in (1.001 * top, 1e-30):
+        with pytest.raises(LutError, match=r"id/w = .* outside the table"):
+            pfet.at_density(outside, 4.0, 1.8)
+
+
+# AGAINST NGSPICE
+def test_interpolation_against_a_direct_operating_point(tmp_path, nfet):
+    """An off-grid point of the coarse committed table against ngspice at the same bias."""
+    assert shutil.which("ngspice")
+    kit = Kit()
+    model = kit.device("nfet")
+    vgs, vds, vsb = 1.234, 1.567, 0.321
+    deck = "\n".join([
+        "* direct operating point", f".lib {kit.models} tt", ".temp 27",
+        f"Vd d 0 {vds}", f"Vg g 0 {vgs}", f"Vb b 0 {-vsb}", f"X1 d g 0 b {model} w=4 l=1",
+        ".control", "op",
+        f"print @m.x1.m{model}[id] @m.x1.m{model}[gm] @m.x1.m{model}[gds]", ".endc", ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    direct = {key: float(value) for key, value in re.findall(r"\[(\w+)\] = ([-+0-9.eE]+)", done.stdout)}
+    table = nfet.point(1.0, vgs, vds, vsb)
+    # The committed table's steps are 0.1 V in VGS, 0.3 V in VDS and 0.9 V in VSB, two to three times those of
+    # the built tables, so it is held to 5%; the accuracy study holds the built ones to 2%.
+    for quantity in ("id", "gm"):
+        assert table[quantity] == pytest.approx(direct[quantity], rel=0.05)
+    assert table["gds"] == pytest.approx(direct["gds"], rel=0.15)
