@@ -16,6 +16,7 @@ doc:
 # The lookup tables over devices, corners and temperatures, and the mismatch fit; build output only.
 luts:
 	$(PYTHON) -m filmek luts
+	$(PYTHON) -m filmek mismatch
 
 # The small table of the unit tests, committed.
 cases:

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, luts, netlist, report, spice
+from . import design, luts, mismatch, netlist, report, spice
 from .kit import KitError, Kit
 
 CELLS = ("conveyor",)
@@ -36,6 +36,9 @@ def main(argv=None):
     tabulated.add_argument("--devices", nargs="+", default=list(luts.DEVICES))
     tabulated.add_argument("--corners", nargs="+", default=list(luts.CORNERS), choices=luts.CORNERS)
     tabulated.add_argument("--temperatures", nargs="+", type=float, default=list(luts.TEMPERATURES))
+    fitted = verbs.add_parser("mismatch", help="fit the Pelgrom coefficients from the kit's mismatch sections into build/luts")
+    fitted.add_argument("--out", default="build/luts")
+    fitted.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         kit = Kit(args.kit)
@@ -43,6 +46,9 @@ def main(argv=None):
             command = "filmek " + " ".join(sys.argv[1:] if argv is None else argv)
             grid = luts.SMALL if args.small else luts.FULL
             luts.build(kit, args.out, args.devices, args.corners, args.temperatures, grid, args.jobs, command)
+            return 0
+        if args.verb == "mismatch":
+            print(mismatch.build(kit, args.out, args.jobs))
             return 0
         for cell in args.cells:
             sizes = design.load(args.sizes, cell)
@@ -53,7 +59,7 @@ def main(argv=None):
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))
-    except (KitError, design.SizesError, luts.LutError, spice.SpiceError) as error:
+    except (KitError, design.SizesError, luts.LutError, mismatch.MismatchError, spice.SpiceError) as error:
         print(f"filmek: {error}", file=sys.stderr)
         return 2
     return 0

@@ -27,6 +27,10 @@ FLOOR = 1e-18
 ALONG_VGS_LOG = ("id", "gm", "gds", "gmb")
 ALONG_BIAS_LOG = ("gds",)
 
+# The state path works down to this current density, at half the least supply.
+WEAKEST = 1e-9  # A/um
+WEAKEST_VDS = 1.5
+
 # Snapping to a node, and the slack at either end of an axis, in V or um.
 TOUCH = 1e-9
 
@@ -131,6 +135,7 @@ def build_one(kit, device, corner, temperature, grid, out, command=""):
         for index in range(len(grid.lengths)):
             for quantity, values in _quantities(raw, f"@m.x{index}.m{model}").items():
                 data[quantity][index, step] = values.reshape(len(vds), len(vgs))
+    reaches_down(data["id"], grid, title)
     settings = {
         "kit": kit.name, "models": str(kit.models), "device": device, "model": model, "corner": corner,
         "temperature": temperature, "width": grid.width, "lengths": list(grid.lengths),
@@ -144,6 +149,15 @@ def build_one(kit, device, corner, temperature, grid, out, command=""):
     for raw in folder.glob("*.raw"):
         raw.unlink()
     return path
+
+
+def reaches_down(current, grid, title):
+    """Every length must reach the weakest current density of the state path within the VGS sweep."""
+    column = int(np.argmin(np.abs(grid.axis("vds") - WEAKEST_VDS)))
+    lowest = current[:, 0, column, 0] / grid.width
+    for length, density in zip(grid.lengths, lowest):
+        if density > WEAKEST:
+            raise LutError(f"{title}: at l = {length:g} um the least ID/W is {density:.3g} A/um, above {WEAKEST:g} A/um")
 
 
 def build(kit, out, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES, grid=FULL, jobs=None, command=""):

@@ -203,3 +203,14 @@ def test_interpolation_against_a_direct_operating_point(tmp_path, nfet):
     for quantity in ("id", "gm"):
         assert table[quantity] == pytest.approx(direct[quantity], rel=0.05)
     assert table["gds"] == pytest.approx(direct["gds"], rel=0.15)
+
+
+def test_tables_reach_the_weakest_density():
+    grid = luts.SMALL
+    shape = (len(grid.lengths), len(grid.axis("vsb")), len(grid.axis("vds")), len(grid.axis("vgs")))
+    current = np.full(shape, 1e-6)
+    current[..., 0] = 0.999e-9 * grid.width
+    luts.reaches_down(current, grid, "case")
+    current[1, 0, :, 0] = 1.001e-9 * grid.width
+    with pytest.raises(LutError, match="at l = 1 um the least ID/W is 1e-09"):
+        luts.reaches_down(current, grid, "case")

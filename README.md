@@ -8,17 +8,26 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 |---|---|
 | `make` | builds the netlists and layouts from source and runs sign-off |
 | `make test` | runs the unit tests |
+| `make luts` | builds the lookup tables and the mismatch fit into build/luts |
+| `make cases` | rewrites the small table of the unit tests in tests/cases/luts |
 | `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
 Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
 
-The conveyor stage of the VDCC is built. Its alpha_p and alpha_n rows are met, and its r_x and peaking budgets are not (the conveyor datasheet gives the figures and the run that made them). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The lookup tables, the sizer and the other cells are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+## Lookup tables
+
+`make luts` runs ngspice once for every device (nfet_g5v0d10v5 and pfet_g5v0d10v5), corner (tt, ss, ff, sf and fs) and temperature (-40, 27 and 125 C), 30 runs in all, each with one thread in its own folder under build/luts/run, as many at a time as there are cores. Each run sweeps VGS and VDS from 0 to 3.6 V and VSB from 0 to 1.8 V for ten lengths from 0.5 to 8 um at a unit width of 4 um, and saves ID, gm, gds, gmb, vth, cgg, cgs, cgd, cdb and cdd with the settings of the run. The pfet is tabulated in magnitudes. The 30 runs took 107 s on two cores in the build of 929fe79.
+
+A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by its range. The sizer will evaluate every bias point at each of the three supplies, which makes 45 points with the five corners and three temperatures. A look-up outside the table is an error that names the axis. The lengths form a set, so a length between two of them is refused too. The accuracy of the interpolation is given in the lookup table study.
+
+The conveyor stage of the VDCC is built. Its alpha_p and alpha_n rows are met, and its r_x and peaking budgets are not (the conveyor datasheet gives the figures and the run that made them). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The sizer and the other cells are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 
 | Tool | Version on this machine | Used for |
 |---|---|---|
 | python3 with numpy, scipy and pytest | 3.11 | FILMEK and its tests |
+| matplotlib | from PyPI | the plots of the studies only, not used in CI |
 | ngspice | 45 | characterisation and benches |
 | Magic | 8.3.629 | layout from the tiler's Tcl, DRC and extraction |
 | Netgen | 1.5.321 | LVS |
@@ -36,5 +45,5 @@ The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
 | cells/ | netlists written by `make cells` and committed |
 | benches/ | ngspice testbenches |
 | signoff/ | memcap.toml, the locked memcap.limits.toml, pending, and crossings.toml for the corner crossings run outside CI |
-| tests/ | pytest, with cases/ (our own inputs) and faults/ (deliberate test bugs as patches); files taken from elsewhere will go in fixtures/, and there are none yet |
+| tests/ | pytest, with cases/ (our own inputs, among them the small tables written by `make cases`) and faults/ (deliberate test bugs as patches); files taken from elsewhere will go in fixtures/, and there are none yet |
 | doc/ | datasheet.md, the device tables written by `make doc`, design_review.rst, studies/, and runs/ with the figures of each run that a document cites |
