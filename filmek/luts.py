@@ -9,7 +9,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicSpline, PchipInterpolator
 from scipy.optimize import brentq
 
 from . import spice
@@ -21,11 +21,12 @@ TEMPERATURES = (-40, 27, 125)
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdb", "cdd")
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "cgg": "F", "cgs": "F", "cgd": "F", "cdb": "F", "cdd": "F"}
 
-# Currents and conductances are interpolated along VGS in the log domain, through asinh so that a zero or a
-# small negative leakage stays finite. gds spans decades along VDS too.
+# Currents and conductances are interpolated in the log domain along VGS and VSB, through asinh so that a zero
+# or a small negative leakage stays finite. Along VDS only gds is, because id and gm fall to zero at VDS = 0.
 FLOOR = 1e-18
 ALONG_VGS_LOG = ("id", "gm", "gds", "gmb")
-ALONG_BIAS_LOG = ("gds",)
+ALONG_VSB_LOG = ("id", "gm", "gds", "gmb")
+ALONG_VDS_LOG = ("gds",)
 
 # The state path works down to this current density, at half the least supply.
 WEAKEST = 1e-9  # A/um
@@ -44,16 +45,23 @@ class Grid:
     lengths: tuple  # um
     width: float  # um, one unit finger
     vgs: tuple  # start, stop, step in V, magnitudes for the pfet
-    vds: tuple
+    vds: tuple  # segments of start, stop, step, each one nested sweep
     vsb: tuple
 
     def axis(self, name):
-        start, stop, step = getattr(self, name)
-        return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
+        if name == "vds":
+            return np.concatenate([_steps(*segment) for segment in self.vds])
+        return _steps(*getattr(self, name))
 
 
-FULL = Grid((0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0), 4.0, (0.0, 3.6, 0.05), (0.0, 3.6, 0.1), (0.0, 1.8, 0.3))
-SMALL = Grid((0.5, 1.0, 4.0), 4.0, (0.0, 3.6, 0.1), (0.0, 3.6, 0.3), (0.0, 1.8, 0.9))
+def _steps(start, stop, step):
+    return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
+
+
+# VDS is stepped finer below 0.3 V, where a device in weak inversion leaves triode within a few U_T.
+FULL = Grid((0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0), 4.0, (0.0, 3.6, 0.05),
+            ((0.0, 0.3, 0.025), (0.4, 3.6, 0.1)), (0.0, 1.8, 0.3))
+SMALL = Grid((0.5, 1.0, 4.0), 4.0, (0.0, 3.6, 0.1), ((0.0, 3.6, 0.3),), (0.0, 1.8, 0.9))
 
 
 def name(device, corner, temperature):
@@ -69,11 +77,13 @@ def deck(kit, device, corner, temperature, grid):
     for index, length in enumerate(grid.lengths):
         lines.append(f"X{index} d g 0 b {model} w={grid.width:g} l={length:g}")
     vectors = ["v(d)"] + [f"@m.x{index}.m{model}[{parameter}]" for index in range(len(grid.lengths)) for parameter in PARAMETERS]
-    vgs, vds = grid.vgs, grid.vds
-    sweep = f"dc vg 0 {sign * vgs[1]:g} {sign * vgs[2]:g} vd 0 {sign * vds[1]:g} {sign * vds[2]:g}"
+    start, stop, step = grid.vgs
     lines += [".control", "save " + " ".join(vectors)]
     for index, vsb in enumerate(grid.axis("vsb")):
-        lines += [f"alter vb dc={-sign * vsb:g}", sweep, f"write vsb{index}.raw"]
+        lines.append(f"alter vb dc={-sign * vsb:g}")
+        for part, (low, high, pitch) in enumerate(grid.vds):
+            lines += [f"dc vg {sign * start:g} {sign * stop:g} {sign * step:g} vd {sign * low:g} {sign * high:g} {sign * pitch:g}",
+                      f"write vsb{index}_{part}.raw"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -123,10 +133,11 @@ def build_one(kit, device, corner, temperature, grid, out, command=""):
     shape = (len(grid.lengths), len(vsb), len(vds), len(vgs))
     data = {quantity: np.empty(shape) for quantity in QUANTITIES}
     for step in range(len(vsb)):
-        raw = spice.read_raw(folder / f"vsb{step}.raw")
+        parts = [spice.read_raw(folder / f"vsb{step}_{part}.raw") for part in range(len(grid.vds))]
+        raw = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
         points = len(raw.get("v(v-sweep)", ()))
         if points != len(vds) * len(vgs):
-            raise LutError(f"{title}: the sweep gave {points} points, not {len(vds)} x {len(vgs)}")
+            raise LutError(f"{title}: the sweeps gave {points} points, not {len(vds)} x {len(vgs)}")
         # vg is the inner sweep and vd the outer one
         swept_gate = sign * raw["v(v-sweep)"].reshape(len(vds), len(vgs))
         swept_drain = sign * raw["v(d)"].reshape(len(vds), len(vgs))
@@ -139,7 +150,7 @@ def build_one(kit, device, corner, temperature, grid, out, command=""):
     settings = {
         "kit": kit.name, "models": str(kit.models), "device": device, "model": model, "corner": corner,
         "temperature": temperature, "width": grid.width, "lengths": list(grid.lengths),
-        "vgs": list(grid.vgs), "vds": list(grid.vds), "vsb": list(grid.vsb), "units": UNITS,
+        "vgs": list(grid.vgs), "vds": [list(segment) for segment in grid.vds], "vsb": list(grid.vsb), "units": UNITS,
         "ngspice": _ngspice_version(), "written_by": command or "filmek luts",
         "signs": "magnitudes: the pfet's axes are VSG, VSD and VBS, and its id flows from source to drain",
     }
@@ -180,16 +191,27 @@ def build(kit, out, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES,
 
 
 # ACCESS
-def _along(nodes, values, x, axis_name, log=False):
-    """values interpolated along their first axis at x, a node's own values exactly on a node."""
+def _along(nodes, values, x, axis_name, log=False, smooth=False):
+    """values interpolated along their first axis at x, a node's own values exactly on a node.
+
+    pchip keeps a knee without overshoot. Along an axis with none, a cubic spline is used instead, because pchip's
+    end slopes leave about 5% in the first interval.
+    """
     if x < nodes[0] - TOUCH or x > nodes[-1] + TOUCH:
         raise LutError(f"{axis_name} = {x:g} is outside the table ({nodes[0]:g} to {nodes[-1]:g})")
     hit = np.flatnonzero(np.abs(nodes - x) <= TOUCH)
     if hit.size:
         return values[hit[0]]
+    return _curve(nodes, values, log, smooth)(x)
+
+
+def _curve(nodes, values, log=False, smooth=False):
+    """The interpolant of values along their first axis, a callable of one or many points."""
+    method = CubicSpline if smooth else PchipInterpolator
     if log:
-        return FLOOR * np.sinh(PchipInterpolator(nodes, np.arcsinh(values / FLOOR), axis=0)(x))
-    return PchipInterpolator(nodes, values, axis=0)(x)
+        inner = method(nodes, np.arcsinh(values / FLOOR), axis=0)
+        return lambda x: FLOOR * np.sinh(inner(x))
+    return method(nodes, values, axis=0)
 
 
 class Table:
@@ -203,15 +225,16 @@ class Table:
         self.vgs = np.asarray(vgs, dtype=float)
         self.data = {quantity: np.asarray(data[quantity], dtype=float) for quantity in QUANTITIES}
         self.source = source
+        self._cache = {}
         shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
         for quantity, values in self.data.items():
             if values.shape != shape:
                 raise LutError(f"{source}: {quantity} has shape {values.shape}, not {shape}")
             if not np.isfinite(values).all():
                 raise LutError(f"{source}: {quantity} holds values that are not finite")
-        for axis_name in ("vsb", "vds", "vgs", "lengths"):
+        for axis_name, least in (("vsb", 2), ("vds", 2), ("vgs", 2), ("lengths", 1)):
             nodes = getattr(self, axis_name)
-            if len(nodes) < 2 or np.any(np.diff(nodes) <= 0):
+            if len(nodes) < least or np.any(np.diff(nodes) <= 0):
                 raise LutError(f"{source}: axis {axis_name} is not rising")
 
     @classmethod
@@ -241,20 +264,61 @@ class Table:
             raise LutError(f"l = {l:g} um is outside the table ({self.lengths[0]:g} to {self.lengths[-1]:g} um)")
         raise LutError(f"l = {l:g} um is not a table length ({', '.join(f'{x:g}' for x in self.lengths)} um)")
 
+    def _lines(self, quantity, index, vds):
+        """quantity over VSB and VGS nodes at one VDS."""
+        block = np.moveaxis(self.data[quantity][index], 1, 0)
+        return _along(self.vds, block, vds, "vds", quantity in ALONG_VDS_LOG)
+
     def line(self, quantity, l, vds, vsb=0.0):
-        """quantity over the table's VGS nodes at one length, VDS and VSB."""
+        """quantity over the table's VGS nodes at one length, VDS and VSB.
+
+        Between VSB nodes every node's line is first moved along VGS by its threshold shift, so that the nodes are
+        compared at one overdrive, and then interpolated across the nearest nodes. A plain interpolation across
+        nodes 0.3 V apart left up to 5% in gm where VSB takes the device from moderate into weak inversion.
+        """
         if quantity not in QUANTITIES:
             raise LutError(f"{quantity!r} is not a table quantity ({', '.join(QUANTITIES)})")
-        block = self.data[quantity][self._length(l)]
-        log = quantity in ALONG_BIAS_LOG
-        block = _along(self.vsb, block, vsb, "vsb", log)
-        return _along(self.vds, block, vds, "vds", log)
+        index = self._length(l)
+        key = (quantity, index, float(vds), float(vsb))
+        if key not in self._cache:
+            self._cache[key] = self._line(quantity, index, vds, vsb)
+        return self._cache[key]
+
+    def _line(self, quantity, index, vds, vsb):
+        lines = self._lines(quantity, index, vds)
+        log = quantity in ALONG_VSB_LOG
+        if quantity == "vth" or np.any(np.abs(self.vsb - vsb) <= TOUCH):
+            return _along(self.vsb, lines, vsb, "vsb", log, smooth=True)
+        _along(self.vsb, self.vsb, vsb, "vsb")
+        above = int(np.searchsorted(self.vsb, vsb))
+        near = np.arange(max(0, above - 2), min(len(self.vsb), above + 2))
+        thresholds = self._lines("vth", index, vds)[near]
+        threshold = CubicSpline(self.vsb[near], thresholds, axis=0)(vsb)
+        aligned = []
+        for node, shift in zip(near, thresholds - threshold):
+            moved = self.vgs + shift
+            inside = (moved >= self.vgs[0]) & (moved <= self.vgs[-1])
+            values = lines[node].copy()
+            # A node moved past either end of the VGS axis keeps its own value there.
+            values[inside] = _curve(self.vgs, lines[node], quantity in ALONG_VGS_LOG)(moved[inside])
+            aligned.append(values)
+        return _along(self.vsb[near], np.array(aligned), vsb, "vsb", log, smooth=True)
+
+    def units(self, w):
+        """Unit fingers in a width w. A narrower finger is not the table's device, so w must be whole units."""
+        if w is None:
+            return 1
+        count = round(w / self.width)
+        if count < 1 or abs(count * self.width - w) > TOUCH:
+            raise LutError(f"w = {w:g} um is not a whole number of the table's {self.width:g} um units")
+        return count
 
     def lookup(self, quantity, l, vgs, vds, vsb=0.0, w=None):
-        """quantity at one bias point, for a device of width w (the unit width if none); charges and currents scale with w."""
+        """quantity at one bias point, for w/unit width fingers in parallel (one if w is None)."""
+        count = self.units(w)
         line = self.line(quantity, l, vds, vsb)
         value = float(_along(self.vgs, line, vgs, "vgs", quantity in ALONG_VGS_LOG))
-        return value if w is None or quantity == "vth" else value * w / self.width
+        return value if quantity == "vth" else value * count
 
     def point(self, l, vgs, vds, vsb=0.0, w=None):
         return {quantity: self.lookup(quantity, l, vgs, vds, vsb, w) for quantity in QUANTITIES}
@@ -263,11 +327,19 @@ class Table:
         return brentq(lambda vgs: curve(vgs) - target, low, high, xtol=1e-9)
 
     def at_gmid(self, gmid, l, vds, vsb=0.0, w=None):
-        """The bias point where gm/ID = gmid on the branch above the peak of gm/ID (moderate to strong inversion)."""
+        """The bias point where gm/ID = gmid, above the peak of gm/ID and at no less than the weakest density.
+
+        Below about 1 nA/um the nfet's gm/ID rises again towards VGS = 0 (33.7 /V at tt, 27 C, L = 4 um against a
+        plateau near 18 /V), so the peak is sought only where ID/W reaches the state path's weakest density.
+        """
         current = self.line("id", l, vds, vsb)
         gm = self.line("gm", l, vds, vsb)
-        ratio = np.where(current > 0, gm / np.where(current > 0, current, 1), 0)
-        peak = int(np.argmax(ratio))
+        strong = np.flatnonzero(current / self.width >= WEAKEST)
+        if not strong.size:
+            raise LutError(f"ID/W stays below {WEAKEST:g} A/um at l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
+        ratio = np.zeros_like(current)
+        ratio[strong] = gm[strong] / current[strong]
+        peak = int(strong[0] + np.argmax(ratio[strong]))
         upper = ratio[peak:]
         if gmid > upper[0] or gmid < upper.min():
             raise LutError(f"gm/ID = {gmid:g} /V is outside the table at l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V "

@@ -24,10 +24,10 @@ def pfet():
     return Table.load(CASES / "pfet_tt_27.npz")
 
 
-def synthetic(ratio, step=0.1):
+def synthetic(ratio, step=0.1, current=None):
     """A table of one length whose gm/ID takes the given values at VGS nodes 0, step, 2 step, ..."""
     vgs = np.arange(len(ratio)) * step
-    current = 1e-6 * np.exp(vgs)
+    current = 1e-6 * np.exp(vgs) if current is None else np.asarray(current)
     shape = (2, 2, 2, len(vgs))
     data = {quantity: np.ones(shape) for quantity in QUANTITIES}
     data["id"] = np.broadcast_to(current, shape).copy()
@@ -58,6 +58,13 @@ def test_pfet_is_tabulated_as_magnitudes(pfet):
     point = pfet.point(1.0, 1.5, 1.8)
     assert point["id"] > 1e-6 and point["gm"] > 0 and point["vth"] > 0.5
     assert point["cgg"] > point["cgs"] > point["cgd"] > 0
+
+
+def test_width_is_whole_units(nfet):
+    for width in (1.0, 6.0, 3.99):
+        with pytest.raises(LutError, match=r"w = .* is not a whole number of the table's 4 um units"):
+            nfet.lookup("id", 1.0, 1.2, 1.8, w=width)
+    assert nfet.lookup("id", 1.0, 1.2, 1.8, w=12.0) == 3 * nfet.lookup("id", 1.0, 1.2, 1.8)
 
 
 def test_width_scales_currents_and_capacitances(nfet):
@@ -156,6 +163,18 @@ def test_gmid_takes_the_branch_above_the_peak(ratio, low, high):
     assert found["gm"] / found["id"] == pytest.approx(19.85, rel=1e-6)
 
 
+def test_gmid_ignores_the_rise_below_the_weakest_density():
+    ratio = [33, 30, 25, 18, 17, 18.3, 15, 10, 8, 6, 4]
+    current = [1e-15, 1e-14, 1e-12, 1e-10, 3.99e-9, 4.01e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4]
+    found = synthetic(ratio, current=current).at_gmid(17.5, 1.0, 1.8)
+    assert 0.5 < found["vgs"] < 0.6
+    with pytest.raises(LutError, match="outside the table"):
+        synthetic(ratio, current=current).at_gmid(20, 1.0, 1.8)
+    current[5] = 3.99e-9  # node 5 is now below 1 nA/um of the 4 um unit, and the branch starts at node 6
+    with pytest.raises(LutError, match=r"4 to 15 /V"):
+        synthetic(ratio, current=current).at_gmid(17.5, 1.0, 1.8)
+
+
 def test_gmid_outside_the_branch():
     table = synthetic([5, 10, 15, 19.9, 20.1, 19.8, 15, 10, 8, 6, 4])
     for outside in (20.2, 3.9):
@@ -214,3 +233,29 @@ def test_tables_reach_the_weakest_density():
     current[1, 0, :, 0] = 1.001e-9 * grid.width
     with pytest.raises(LutError, match="at l = 1 um the least ID/W is 1e-09"):
         luts.reaches_down(current, grid, "case")
+
+
+def test_vsb_between_nodes_follows_the_threshold():
+    """An EKV device whose threshold rises 0.4 V/V with VSB, on VSB nodes 0.6 V apart.
+
+    Following the threshold keeps the error under 0.2%; interpolating across the nodes at a fixed VGS gives 2.5 to 5%.
+    """
+    slope = 1.5 * 0.02585
+
+    def threshold(vsb):
+        return 0.7 + 0.4 * vsb
+
+    def current(vgs, vsb):
+        return 1e-6 * np.log1p(np.exp((vgs - threshold(vsb)) / (2 * slope))) ** 2
+
+    vsb = np.round(np.arange(0, 1.81, 0.6), 6)
+    vgs = np.round(np.arange(0, 2.01, 0.05), 6)
+    vds = np.array([1.0, 2.0])
+    gate, body = np.meshgrid(vgs, vsb)
+    shape = (1, len(vsb), len(vds), len(vgs))
+    data = {quantity: np.ones(shape) for quantity in QUANTITIES}
+    data["id"] = np.broadcast_to(current(gate, body)[:, None, :], shape[1:])[None].copy()
+    data["vth"] = np.broadcast_to(threshold(body)[:, None, :], shape[1:])[None].copy()
+    table = Table({"width": 4.0}, [1.0], vsb, vds, vgs, data)
+    for point in ((0.83, 0.15), (0.95, 0.45), (1.4, 1.65), (0.8, 0.05), (0.825, 0.3)):
+        assert table.lookup("id", 1.0, point[0], 1.5, point[1]) == pytest.approx(current(*point), rel=2e-3)
