@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import shutil
@@ -259,3 +260,19 @@ def test_vsb_between_nodes_follows_the_threshold():
     table = Table({"width": 4.0}, [1.0], vsb, vds, vgs, data)
     for point in ((0.83, 0.15), (0.95, 0.45), (1.4, 1.65), (0.8, 0.05), (0.825, 0.3)):
         assert table.lookup("id", 1.0, point[0], 1.5, point[1]) == pytest.approx(current(*point), rel=2e-3)
+
+
+def test_a_failed_run_leaves_no_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(luts, "deck", lambda *args: "* broken\nX1 d g 0 b nosuchmodel\n.control\nop\n.endc\n.end\n")
+    arguments = ["luts", "--small", "--devices", "nfet", "--corners", "tt", "--temperatures", "27", "--out", str(tmp_path)]
+    assert cli.main(arguments) == 2
+    assert "ngspice failed" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.npz"))
+
+
+def test_a_sweep_of_the_wrong_length_is_refused(tmp_path, monkeypatch):
+    short = dataclasses.replace(luts.SMALL, vgs=(0.0, 3.5, 0.1))
+    real = luts.deck
+    monkeypatch.setattr(luts, "deck", lambda kit, device, corner, temperature, grid: real(kit, device, corner, temperature, short))
+    with pytest.raises(LutError, match=r"the sweeps gave \d+ points, not 13 x 37"):
+        luts.build_one(Kit(), "nfet", "tt", 27, luts.SMALL, tmp_path)
