@@ -58,9 +58,9 @@ def _steps(start, stop, step):
     return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
 
 
-# VDS is stepped finer below 0.3 V, where a device in weak inversion leaves triode within a few U_T.
+# VDS is stepped finer up to 0.4 V, where a device in weak inversion leaves triode within a few U_T.
 FULL = Grid((0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0), 4.0, (0.0, 3.6, 0.05),
-            ((0.0, 0.3, 0.025), (0.4, 3.6, 0.1)), (0.0, 1.8, 0.3))
+            ((0.0, 0.4, 0.025), (0.5, 3.6, 0.1)), (0.0, 1.8, 0.3))
 SMALL = Grid((0.5, 1.0, 4.0), 4.0, (0.0, 3.6, 0.1), ((0.0, 3.6, 0.3),), (0.0, 1.8, 0.9))
 
 
