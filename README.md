@@ -16,7 +16,7 @@ Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SI
 
 ## Lookup tables
 
-`make luts` runs ngspice once for every device (nfet_g5v0d10v5 and pfet_g5v0d10v5), corner (tt, ss, ff, sf and fs) and temperature (-40, 27 and 125 C), 30 runs in all, each with one thread in its own folder under build/luts/run, as many at a time as there are cores. Each run sweeps VGS and VDS from 0 to 3.6 V and VSB from 0 to 1.8 V for ten lengths from 0.5 to 8 um at a unit width of 4 um, and saves ID, gm, gds, gmb, vth, cgg, cgs, cgd, cdb and cdd with the settings of the run. The pfet is tabulated in magnitudes. The 30 runs took 107 s on two cores in the build of 929fe79.
+`make luts` runs ngspice once for every device (nfet_g5v0d10v5 and pfet_g5v0d10v5), corner (tt, ss, ff, sf and fs) and temperature (-40, 27 and 125 C), 30 runs in all, each with one thread in its own folder under build/luts/run, as many at a time as there are cores. Each run sweeps VGS and VDS from 0 to 3.6 V and VSB from 0 to 1.8 V for ten lengths from 0.5 to 8 um at a unit width of 4 um, and saves ID, gm, gds, gmb, vth, cgg, cgs, cgd, cdb and cdd with the settings of the run. The pfet is tabulated in magnitudes. The 30 runs took 106 s on two cores in the build of 58e31b5, and the mismatch fit another 30 s.
 
 A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by its range. The sizer will evaluate every bias point at each of the three supplies, which makes 45 points with the five corners and three temperatures. A look-up outside the table is an error that names the axis. The lengths form a set, so a length between two of them is refused too. The accuracy of the interpolation is given in the lookup table study.
 
