@@ -194,8 +194,8 @@ def build(kit, out, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES,
 def _along(nodes, values, x, axis_name, log=False, smooth=False):
     """values interpolated along their first axis at x, a node's own values exactly on a node.
 
-    pchip keeps a knee without overshoot. Along an axis with none, a cubic spline is used instead, because pchip's
-    end slopes leave about 5% in the first interval.
+    pchip keeps a knee without overshoot. Along VSB, which has no knee, a cubic spline is used instead, because
+    pchip's end slopes are poor in the first interval.
     """
     if x < nodes[0] - TOUCH or x > nodes[-1] + TOUCH:
         raise LutError(f"{axis_name} = {x:g} is outside the table ({nodes[0]:g} to {nodes[-1]:g})")
