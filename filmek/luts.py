@@ -191,14 +191,18 @@ def build(kit, out, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES,
 
 
 # ACCESS
+def _inside(nodes, x, axis_name):
+    if x < nodes[0] - TOUCH or x > nodes[-1] + TOUCH:
+        raise LutError(f"{axis_name} = {x:g} is outside the table ({nodes[0]:g} to {nodes[-1]:g})")
+
+
 def _along(nodes, values, x, axis_name, log=False, smooth=False):
     """values interpolated along their first axis at x, a node's own values exactly on a node.
 
     pchip keeps a knee without overshoot. Along VSB, which has no knee, a cubic spline is used instead, because
     pchip's end slopes are poor in the first interval.
     """
-    if x < nodes[0] - TOUCH or x > nodes[-1] + TOUCH:
-        raise LutError(f"{axis_name} = {x:g} is outside the table ({nodes[0]:g} to {nodes[-1]:g})")
+    _inside(nodes, x, axis_name)
     hit = np.flatnonzero(np.abs(nodes - x) <= TOUCH)
     if hit.size:
         return values[hit[0]]
@@ -289,7 +293,7 @@ class Table:
         log = quantity in ALONG_VSB_LOG
         if quantity == "vth" or np.any(np.abs(self.vsb - vsb) <= TOUCH):
             return _along(self.vsb, lines, vsb, "vsb", log, smooth=True)
-        _along(self.vsb, self.vsb, vsb, "vsb")
+        _inside(self.vsb, vsb, "vsb")
         above = int(np.searchsorted(self.vsb, vsb))
         near = np.arange(max(0, above - 2), min(len(self.vsb), above + 2))
         thresholds = self._lines("vth", index, vds)[near]

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import luts, spice
 
-DEVICES = ("nfet", "pfet")
-WIDTH = 4.0  # um
+DEVICES = luts.DEVICES
+WIDTH = luts.FULL.width  # um, the tables' unit
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)  # um
 SAMPLES = 200  # a length
 SEED = 17
