@@ -1,9 +1,17 @@
 PYTHON ?= python3
 
+# numpy and scipy run one thread a process, as ngspice does; more only contend on small arrays.
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
 .DEFAULT_GOAL := all
-.PHONY: all cells doc cases luts netlist layout signoff test clean
+.PHONY: all sizes cells doc cases luts size netlist layout signoff test clean
 
 all: signoff
+
+# The committed sizes, with the sizer's figures beside them; sign-off holds them equal to the ones that size builds.
+sizes: size
+	cp build/filmek/sizes.toml designs/memcap/sizes.toml
 
 # The committed netlists; sign-off holds them equal to the ones that netlist builds.
 cells:
@@ -22,6 +30,10 @@ luts:
 cases:
 	$(PYTHON) -m filmek luts --small --corners tt --temperatures 27 --out tests/cases/luts
 	rm -rf tests/cases/luts/run
+
+# The OTA sized from the tables, and its predicted transconductance for the tuning bench; build output only.
+size:
+	$(PYTHON) -m filmek size --out build/filmek
 
 netlist:
 	$(PYTHON) -m filmek netlist --out build/cells

@@ -62,4 +62,27 @@ MNN   nfet wn   dn   VSS  VSS
 MPN   pfet wn   pb   VDD  VDD
 """))
 
-CIRCUITS = {circuit.name: circuit for circuit in (CONVEYOR,)}
+# OTA
+# The tail replicas give the state window's gate voltages: vb0 at the middle current, vbl and vbh at its edges.
+OTA = Circuit("ota", ("p", "n", "z", "vb", "vb0", "vbl", "vbh", "ib", "VDD", "VSS"), _devices("""
+MNI   nfet ib   ib   VSS  VSS
+MNS   nfet pd   ib   VSS  VSS
+MPD   pfet pd   pd   VDD  VDD
+MPL   pfet vbl  pd   VDD  VDD
+MPM   pfet vb0  pd   VDD  VDD
+MPH   pfet vbh  pd   VDD  VDD
+MRL   nfet vbl  vbl  VSS  VSS
+MRM   nfet vb0  vb0  VSS  VSS
+MRH   nfet vbh  vbh  VSS  VSS
+MT    nfet t    vb   VSS  VSS
+M1    nfet da   p    t    VSS
+M2    nfet db   n    t    VSS
+MPA   pfet da   da   VDD  VDD
+MPAO  pfet z    da   VDD  VDD
+MPB   pfet db   db   VDD  VDD
+MPBO  pfet c    db   VDD  VDD
+MNC   nfet c    c    VSS  VSS
+MNCO  nfet z    c    VSS  VSS
+"""))
+
+CIRCUITS = {circuit.name: circuit for circuit in (CONVEYOR, OTA)}

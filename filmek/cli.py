@@ -2,11 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, luts, mismatch, netlist, report, spice
+from . import design, luts, mismatch, netlist, report, size, spice
 from .kit import KitError, Kit
 
-CELLS = ("conveyor",)
+CELLS = ("conveyor", "ota")
 SIZES = "designs/memcap/sizes.toml"
+TARGETS = "designs/memcap/targets.toml"
 
 
 def _write(path, text):
@@ -39,6 +40,10 @@ def main(argv=None):
     fitted = verbs.add_parser("mismatch", help="fit the Pelgrom coefficients from the kit's mismatch sections into build/luts")
     fitted.add_argument("--out", default="build/luts")
     fitted.add_argument("-j", "--jobs", type=int, default=2)
+    sized = verbs.add_parser("size", help="size the OTA from the tables into OUT/sizes.toml and OUT/predicted.csv")
+    sized.add_argument("--targets", default=TARGETS)
+    sized.add_argument("--tables", default="build/luts")
+    sized.add_argument("--out", default="build/filmek")
     args = parser.parse_args(argv)
     try:
         kit = Kit(args.kit)
@@ -50,6 +55,14 @@ def main(argv=None):
         if args.verb == "mismatch":
             print(mismatch.build(kit, args.out, args.jobs))
             return 0
+        if args.verb == "size":
+            targets = size.load_targets(args.targets)
+            tables = luts.Tables(args.tables, kit)
+            fitted = mismatch.load(Path(args.tables) / "mismatch.toml")
+            result = size.size(targets, tables, fitted, log=lambda line: print(f"filmek size: {line}", flush=True))
+            for path in size.write(targets, result, args.out, args.targets):
+                print(path)
+            return 0
         for cell in args.cells:
             sizes = design.load(args.sizes, cell)
             if args.verb == "netlist":
@@ -59,7 +72,7 @@ def main(argv=None):
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))
-    except (KitError, design.SizesError, luts.LutError, mismatch.MismatchError, spice.SpiceError) as error:
+    except (KitError, design.SizesError, luts.LutError, mismatch.MismatchError, size.SizeError, spice.SpiceError) as error:
         print(f"filmek: {error}", file=sys.stderr)
         return 2
     return 0

@@ -9,7 +9,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline, PchipInterpolator
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from . import spice
@@ -211,11 +211,56 @@ def _along(nodes, values, x, axis_name, log=False, smooth=False):
 
 def _curve(nodes, values, log=False, smooth=False):
     """The interpolant of values along their first axis, a callable of one or many points."""
-    method = CubicSpline if smooth else PchipInterpolator
+    if smooth:
+        method = lambda nodes, values: CubicSpline(nodes, values, axis=0)  # noqa: E731
+    else:
+        method = lambda nodes, values: lambda x: _pchip(nodes, values, x)  # noqa: E731
     if log:
-        inner = method(nodes, np.arcsinh(values / FLOOR), axis=0)
+        inner = method(nodes, np.arcsinh(values / FLOOR))
         return lambda x: FLOOR * np.sinh(inner(x))
-    return method(nodes, values, axis=0)
+    return method(nodes, values)
+
+
+def _pchip_slopes(nodes, values):
+    """Node derivatives of the monotone cubic (Fritsch and Butland, with the three-point ends), as scipy's pchip."""
+    shape = (-1,) + (1,) * (values.ndim - 1)
+    h = np.diff(nodes).reshape(shape)
+    m = np.diff(values, axis=0) / h
+    if len(nodes) == 2:
+        return np.concatenate([m, m])
+    slopes = np.zeros_like(values)
+    w1, w2 = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
+    flat = (np.sign(m[1:]) != np.sign(m[:-1])) | (m[1:] == 0) | (m[:-1] == 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (w1 / m[:-1] + w2 / m[1:]) / (w1 + w2)
+        slopes[1:-1] = np.where(flat, 0.0, 1.0 / mean)
+
+    def end(h0, h1, m0, m1):
+        d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        d = np.where(np.sign(d) != np.sign(m0), 0.0, d)
+        return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3 * np.abs(m0)), 3 * m0, d)
+
+    slopes[0] = end(h[0], h[1], m[0], m[1])
+    slopes[-1] = end(h[-1], h[-2], m[-1], m[-2])
+    return slopes
+
+
+def _pchip(nodes, values, x):
+    """scipy's PchipInterpolator(nodes, values, axis=0)(x) without building the object, which cost most of a look-up."""
+    values = np.asarray(values, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if x.ndim == 0 and len(nodes) > 4:
+        # The slopes at the two nodes around x need only their neighbours, or the end three nodes at an end.
+        index = int(np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2))
+        low, high = max(0, index - 1), min(len(nodes), index + 3)
+        return _pchip(nodes[low:high], values[low:high], x)
+    slopes = _pchip_slopes(nodes, values)
+    index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
+    h = nodes[index + 1] - nodes[index]
+    t = ((x - nodes[index]) / h).reshape(x.shape + (1,) * (values.ndim - 1))
+    h = h.reshape(t.shape)
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * values[index] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[index]
+            + (-2 * t ** 3 + 3 * t ** 2) * values[index + 1] + (t ** 3 - t ** 2) * h * slopes[index + 1])
 
 
 class Table:
