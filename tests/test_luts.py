@@ -276,3 +276,17 @@ def test_a_sweep_of_the_wrong_length_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(luts, "deck", lambda kit, device, corner, temperature, grid: real(kit, device, corner, temperature, short))
     with pytest.raises(LutError, match=r"the sweeps gave \d+ points, not 13 x 37"):
         luts.build_one(Kit(), "nfet", "tt", 27, luts.SMALL, tmp_path)
+
+
+# PCHIP
+@pytest.mark.parametrize("count", [2, 3, 4, 5, 9])
+def test_pchip_matches_scipy(count):
+    from scipy.interpolate import PchipInterpolator
+    generator = np.random.default_rng(8)
+    nodes = np.cumsum(generator.uniform(0.05, 0.3, count))
+    values = np.stack([np.exp(3 * nodes), np.sin(4 * nodes), np.where(nodes > nodes.mean(), 1.0, 0.0)], axis=1)
+    reference = PchipInterpolator(nodes, values, axis=0)
+    points = np.linspace(nodes[0], nodes[-1], 101)
+    assert np.allclose(luts._pchip(nodes, values, points), reference(points), rtol=1e-12, atol=1e-12)
+    for x in points[::7]:
+        assert np.allclose(luts._pchip(nodes, values, x), reference(x), rtol=1e-12, atol=1e-12)
