@@ -53,9 +53,19 @@ XMT_49 t vb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMT_50 t vb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMRL_1 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMRL_2 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRL_3 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRL_4 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRL_5 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRL_6 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMRM_1 vb0 vb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMRM_2 vb0 vb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRM_3 vb0 vb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRM_4 vb0 vb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRM_5 vb0 vb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRM_6 vb0 vb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMRH_1 vbh vbh VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRH_2 vbh vbh VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMRH_3 vbh vbh VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 Xtail_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 Xpair_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM1_1 da p t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
@@ -145,10 +155,20 @@ XMPD_10 pd pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPD_11 pd pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPD_12 pd pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPL_1 vbl pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPL_2 vbl pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPL_3 vbl pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPM_1 vb0 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPM_2 vb0 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPM_3 vb0 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPM_4 vb0 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPM_5 vb0 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPM_6 vb0 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPH_1 vbh pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPH_2 vbh pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPH_3 vbh pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPH_4 vbh pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPH_5 vbh pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPH_6 vbh pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 Xpbias_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 Xnbias_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 XMNI_1 ib ib VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2

@@ -1,11 +1,12 @@
 from .kit import KINDS, Kit
 
+TITLES = {"ota": "OTA"}  # cell names that are abbreviations
 HEADER = "<!-- written by filmek devices from {sizes}; do not edit, run make doc -->\n"
 
 
 def device_table(sizes, kit=None):
     kit = kit or Kit()
-    lines = [HEADER.format(sizes=sizes.source), f"# {sizes.name.capitalize()} devices", "", "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
+    lines = [HEADER.format(sizes=sizes.source), f"# {TITLES.get(sizes.name, sizes.name.capitalize())} devices", "", "| Device | Model | Unit W (um) | L (um) | Units | Row | Nets |", "|---|---|---|---|---|---|---|"]
     for group in sizes.groups:
         for device, count in group.members.items():
             element = sizes.circuit.devices[device]

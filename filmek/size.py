@@ -27,6 +27,8 @@ class Targets:
     peak_iz: float  # A
     capacity: float  # m I_mid/k over the peak i_z
     gm_ratio: float
+    gm_ratio_mc: float  # least ratio over mismatch, at mismatch_sigmas below the least ratio of the points
+    mismatch_sigmas: float
     supply: float  # A, the OTA's share with the state at the upper edge
     weak: float  # least gm/ID of tail and pair at the upper edge, as a fraction of the weak-inversion plateau
     offset: str  # "size" or "null"
@@ -36,6 +38,7 @@ class Targets:
     lengths: dict  # group: candidate lengths, um
     ratios: tuple  # candidate m
     windows: tuple  # candidate k, as fractions
+    replica_scales: tuple  # candidate multiples of the replica and source units
     corners: tuple = luts.CORNERS
     temperatures: tuple = luts.TEMPERATURES
     supplies: tuple = SUPPLIES
@@ -105,6 +108,8 @@ def load_targets(path):
         peak_iz=1e-6 * _positive(ota, "peak_iz_ua", where),
         capacity=_positive(ota, "capacity", where),
         gm_ratio=_positive(ota, "gm_ratio", where),
+        gm_ratio_mc=_positive(ota, "gm_ratio_mc", where),
+        mismatch_sigmas=_positive(ota, "mismatch_sigmas", where),
         supply=1e-6 * _positive(ota, "supply_ua", where),
         weak=weak,
         offset=offset,
@@ -114,6 +119,7 @@ def load_targets(path):
         lengths={group: _list(lengths, group, f"{where} lengths") for group in GROUPS},
         ratios=_list(ota, "ratios", where, int),
         windows=_list(ota, "windows", where, str),
+        replica_scales=_list(ota, "replica_scales", where, int),
         fixed=fixed,
     )
 
@@ -207,12 +213,16 @@ class Model:
     def _diode(self, table, group, device, current):
         return _solve(lambda v: self._id(table, group, device, v, v) - current, 0.0, self.vdd - 0.05, device)
 
-    def bias(self):
-        """Gate voltage of the PMOS bias line, the three replica voltages, the current from VDD and the copy errors."""
+    def line(self):
+        """VSG of the PMOS bias line."""
         vgs = self._diode(self.n, "nbias", "MNI", self.ibias)
         line = _solve(lambda v: self._id(self.n, "nbias", "MNS", vgs, v) - self._id(self.p, "pbias", "MPD", self.vdd - v, self.vdd - v),
                       0.05, self.vdd - 0.05, "the PMOS bias line")
-        vsg = self.vdd - line
+        return self.vdd - line
+
+    def bias(self):
+        """The three replica voltages, the middle replica's current, the current from VDD and the copy errors."""
+        vsg = self.line()
         reference = self._id(self.p, "pbias", "MPD", vsg, vsg)
         edges, currents = [], []
         for source, replica in (("MPL", "MRL"), ("MPM", "MRM"), ("MPH", "MRH")):
@@ -277,6 +287,23 @@ class Model:
         m = self.units("pmirror", "MPAO") / self.units("pmirror", "MPA")
         return Prediction(self.point, edges, steps, steps[-1].supply + bias_supply, errors, m)
 
+    def window_sigma(self, mismatch, edges):
+        """sigma of ln(I_H/I_L), the log of the window's current ratio, from the two edge replicas and their sources.
+
+        MT, MPD and the bias input are common to both edges, and the pair and mirrors scale G at both edges nearly
+        alike, so they leave the ratio.
+        """
+        vsg = self.line()
+        total = 0.0
+        for source, replica, edge in (("MPL", "MRL", edges[0]), ("MPH", "MRH", edges[2])):
+            for table, group, device, vgs, vds in ((self.n, "tail", replica, edge, edge), (self.p, "pbias", source, vsg, self.vdd - edge)):
+                chosen = self.groups[group]
+                small = self._small(table, group, device, vgs, vds)
+                w = chosen.w * chosen.members[device]
+                total += (small["gm"] / small["id"] * mismatch.sigma_vt(chosen.kind, w, chosen.l)) ** 2
+                total += mismatch.sigma_beta(chosen.kind, w, chosen.l) ** 2
+        return math.sqrt(total)
+
 
 def predict(sizes, tables, targets, chosen=None):
     return [Model(sizes, tables, point, targets.ibias).predict() for point in (chosen or points(targets))]
@@ -336,6 +363,23 @@ def judge(targets, predictions):
         misses.append(Miss("supply", "pmirror", worst.point, f"{1e6 * worst.supply:.2f} uA from VDD at the upper edge",
                            f"at most {1e6 * targets.supply:g} uA"))
     return misses
+
+
+def judge_window(targets, least, sigma):
+    """The miss of the least ratio over mismatch: the least ratio of the points, mismatch_sigmas of sigma below."""
+    reach = least.ratio * math.exp(-targets.mismatch_sigmas * sigma)
+    if reach < targets.gm_ratio_mc:
+        return Miss("gm_ratio_mc", "tail", least.point, f"{reach:.4f} ({least.ratio:.4f} less {targets.mismatch_sigmas:g} "
+                    f"sigma of {100 * sigma:.2f}%)", f"at least {targets.gm_ratio_mc:g}")
+    return None
+
+
+def window_sigma(sizes, tables, mismatch, targets, predictions):
+    """sigma of the log of the window's current ratio at the typical point, where the mismatch fit was made."""
+    typical = next((one for one in predictions if one.point == TYPICAL), None)
+    if typical is None:
+        raise SizeError(f"the window's mismatch is predicted at {TYPICAL}, which the points leave out")
+    return Model(sizes, tables, TYPICAL, targets.ibias).window_sigma(mismatch, typical.edges)
 
 
 def judge_offset(targets, sizes, mismatch, predictions):
@@ -410,12 +454,16 @@ class Choice:
     ratio: int = 0  # index of m
     lengths: dict = None  # group: index of its length
     extra: int = 0  # tail units beyond the nominal count
+    scale: int = 0  # index of the replica scale
 
     def k(self, targets):
         return targets.windows[self.window]
 
     def m(self, targets):
         return targets.ratios[self.ratio]
+
+    def s(self, targets):
+        return targets.replica_scales[self.scale]
 
 
 def groups(targets, tables, choice):
@@ -425,6 +473,8 @@ def groups(targets, tables, choice):
     top = weak_limit(tables, targets, lengths["tail"], TAIL_DRAIN, 0.0)
     unit_current, source, line = _bias(targets, top / float(k) * UNIT)
     p, q = _window(k)
+    scale = choice.s(targets)
+    p, q, middle_replica = scale * p, scale * q, scale * MIDDLE_REPLICA
     tail = _even(targets.capacity * targets.peak_iz * float(k) / (m * unit_current)) + choice.extra
     middle = tail * unit_current
     pair = _even(float(k) * middle / 2 / (UNIT * weak_limit(tables, targets, lengths["pair"], PAIR_DRAIN, PAIR_SOURCE)))
@@ -437,11 +487,11 @@ def groups(targets, tables, choice):
         return Group(name, kind, UNIT, lengths[name], rail, members)
 
     return CellSizes("ota", [
-        group("tail", "nfet", {"MT": tail, "MRL": p, "MRM": MIDDLE_REPLICA, "MRH": q}, "VSS"),
+        group("tail", "nfet", {"MT": tail, "MRL": p, "MRM": middle_replica, "MRH": q}, "VSS"),
         group("pair", "nfet", {"M1": pair, "M2": pair}, "VSS"),
         group("pmirror", "pfet", {"MPA": MIRROR_INPUT, "MPAO": output, "MPB": MIRROR_INPUT, "MPBO": output}, "VDD"),
         group("nmirror", "nfet", {"MNC": turn, "MNCO": turn}, "VSS"),
-        group("pbias", "pfet", {"MPD": line, "MPL": q, "MPM": MIDDLE_REPLICA, "MPH": p}, "VDD"),
+        group("pbias", "pfet", {"MPD": line, "MPL": q, "MPM": middle_replica, "MPH": p}, "VDD"),
         group("nbias", "nfet", {"MNI": BIAS_INPUT, "MNS": source}, "VSS"),
     ], source="sizer")
 
@@ -464,6 +514,7 @@ class Result:
     sigma: float  # V
     systematic: float  # V
     systematic_point: Point
+    window_sigma: float  # of ln(I_H/I_L)
     attempts: list  # one line for each design tried
 
 
@@ -477,8 +528,13 @@ def size(targets, tables, mismatch, log=None):
         if not misses:
             predictions = predict(sizes, tables, targets)
             misses = judge(targets, predictions)
+        spread = None
+        if not misses:
+            spread = window_sigma(sizes, tables, mismatch, targets, predictions)
+            miss = judge_window(targets, _worst(predictions, lambda one: one.ratio, "min"), spread)
+            misses = [miss] if miss else []
         k, m = choice.k(targets), choice.m(targets)
-        summary = (f"k {k}, m {m}, lengths " + " ".join(f"{group.name} {group.l:g}" for group in sizes.groups)
+        summary = (f"k {k}, m {m}, replicas x{choice.s(targets)}, lengths " + " ".join(f"{group.name} {group.l:g}" for group in sizes.groups)
                    + f", tail {sizes.groups[0].members['MT']} units: " + ("; ".join(map(str, misses)) or "all budgets met"))
         attempts.append(summary)
         if log:
@@ -487,7 +543,7 @@ def size(targets, tables, mismatch, log=None):
             sigma, systematic, where, miss = judge_offset(targets, sizes, mismatch, predictions)
             if miss:
                 raise SizeError(str(miss))
-            return Result(sizes, predictions, choice, k, m, sigma, systematic, where, attempts)
+            return Result(sizes, predictions, choice, k, m, sigma, systematic, where, spread, attempts)
 
         # Each miss has its own remedy; a miss with none left stops the sizer. Every mirror that misses is
         # lengthened at once, because the other budgets are judged again after it.
@@ -508,6 +564,8 @@ def size(targets, tables, mismatch, log=None):
         elif miss.budget == "supply" and choice.ratio + 1 < len(targets.ratios):
             choice.ratio += 1
             choice.extra = 0
+        elif miss.budget == "gm_ratio_mc" and choice.scale + 1 < len(targets.replica_scales):
+            choice.scale += 1
         else:
             raise SizeError(f"{miss}; no size meets it")
 
@@ -564,6 +622,9 @@ def figures(targets, result):
         "i_mid_ua": [_figure(1e6 * min(middle)), _figure(1e6 * max(middle))],
         "gm_ratio_least": _figure(ratio.ratio),
         "gm_ratio_at": ratio_at,
+        "replica_scale": result.choice.s(targets),
+        "gm_ratio_sigma_pct": _figure(100 * result.window_sigma, 3),
+        "gm_ratio_mc_least": _figure(ratio.ratio * math.exp(-targets.mismatch_sigmas * result.window_sigma)),
         "capacity_ua_least": _figure(1e6 * capacity.capacity),
         "capacity_at": capacity_at,
         "supply_ua_greatest": _figure(1e6 * supply.supply),

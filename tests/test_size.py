@@ -184,6 +184,50 @@ def test_offset_sigma_against_a_hand_sum(result, fitted):
     assert alone < sigma < 4 * alone
 
 
+# WINDOW OVER MISMATCH
+@pytest.mark.parametrize("reach, missed", [(2.9999, True), (3.0001, False)])
+def test_window_reach_just_past_the_limit(targets, reach, missed):
+    sigma = 0.05
+    ratio = reach * math.exp(targets.mismatch_sigmas * sigma)
+    miss = size.judge_window(targets, prediction(SS, ratio=ratio), sigma)
+    assert (miss is not None) == missed
+    if missed:
+        assert str(miss).startswith("budget gm_ratio_mc: group tail: 2.9999") and "ss, 3 V, 125 C" in str(miss)
+
+
+def test_window_is_judged_at_the_least_ratio_in_both_orders(targets, tables, fitted, result):
+    """The sizer hands judge_window the least ratio of the points, whichever order they come in."""
+    chosen = [prediction(TT, ratio=3.9), prediction(SS, ratio=3.5)]
+    for order in (1, -1):
+        least = size._worst(chosen[::order], lambda one: one.ratio, "min")
+        assert size.judge_window(targets, least, 0.06).point == SS
+
+
+def test_window_sigma_falls_as_the_root_of_the_replica_units(targets, tables, fitted, result):
+    spreads = {}
+    for index, scale in enumerate(targets.replica_scales[:4]):
+        choice = dataclasses.replace(result.choice, scale=index, lengths=dict(result.choice.lengths))
+        sizes = size.groups(targets, tables, choice)
+        predictions = size.predict(sizes, tables, targets, [TT])
+        spreads[scale] = size.window_sigma(sizes, tables, fitted, targets, predictions)
+    assert spreads[4] == pytest.approx(spreads[1] / 2, rel=0.1)
+    assert spreads[1] > spreads[2] > spreads[3] > spreads[4]
+
+
+def test_window_sigma_against_the_edge_replicas_alone(targets, tables, fitted, result):
+    """The two nfet edge replicas by Pelgrom at the tail's weak-inversion gm/ID are a lower bound; twice them an upper one."""
+    tail = next(group for group in result.sizes.groups if group.name == "tail")
+    gmid = result.predictions[0].steps[0].pair_gmid  # the pair's plateau, near the tail's own
+    alone = math.sqrt(sum((gmid * fitted.sigma_vt("nfet", tail.w * tail.members[name], tail.l)) ** 2 for name in ("MRL", "MRH")))
+    assert 0.7 * alone < result.window_sigma < 2 * alone
+
+
+def test_window_out_of_reach_stops_the_sizer(targets, tables, fitted):
+    tight = dataclasses.replace(targets, replica_scales=(1,))
+    with pytest.raises(SizeError, match=r"budget gm_ratio_mc: group tail: .* against at least 3; no size meets it"):
+        size.size(tight, tables, fitted)
+
+
 # THE PREDICTION AGAINST NGSPICE
 def values(text):
     return {name.lower(): float(number) for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
@@ -288,6 +332,9 @@ def test_targets_without_ota_fail(tmp_path):
     ('windows = ["2", "9/4", "5/2"]', "windows = [2]", "not a fraction"),
     ("ratios = [2, 3, 4]", "ratios = [2, 2.5]", "not a positive int"),
     ("ratios = [2, 3, 4]", "ratios = []", "list of candidates"),
+    ("replica_scales = [1, 2, 3, 4, 6, 8]", "replica_scales = [1, 1.5]", "not a positive int"),
+    ("gm_ratio_mc = 3.0", "gm_ratio_mc = 0", "gm_ratio_mc must be a positive number"),
+    ("mismatch_sigmas = 3.0\n", "", "mismatch_sigmas must be a positive number"),
     ("nbias = [1.0, 4.0]\n", "", "lengths must give candidates"),
 ])
 def test_bad_target_fails(tmp_path, old, new, message):

@@ -4,6 +4,8 @@ ibias_ua = 10.0
 peak_iz_ua = 10.0
 capacity = 2.0
 gm_ratio = 3.5
+gm_ratio_mc = 3.0  # over mismatch, the least ratio of the points less mismatch_sigmas
+mismatch_sigmas = 3.0
 supply_ua = 150.0
 weak = 0.97
 mirror_error = 0.05
@@ -12,6 +14,7 @@ offset_mv = 1.0
 null_range = 4.0
 ratios = [2, 3, 4]
 windows = ["2", "9/4", "5/2"]
+replica_scales = [1, 2, 3, 4, 6, 8]  # of the edge replicas and their sources, least first
 
 [ota.lengths]
 tail = [1.0, 4.0]

@@ -10,6 +10,8 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 | `make test` | runs the unit tests |
 | `make luts` | builds the lookup tables and the mismatch fit into build/luts |
 | `make cases` | rewrites the small table of the unit tests in tests/cases/luts |
+| `make size` | sizes the OTA from the tables and the targets into build/filmek (sizes.toml and predicted.csv) |
+| `make sizes` | runs `make size` and copies its sizes.toml over designs/memcap/sizes.toml; sign-off holds the two equal |
 | `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
 Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
@@ -18,9 +20,15 @@ Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SI
 
 `make luts` runs ngspice once for every device (nfet_g5v0d10v5 and pfet_g5v0d10v5), corner (tt, ss, ff, sf and fs) and temperature (-40, 27 and 125 C), 30 runs in all, each with one thread in its own folder under build/luts/run, as many at a time as there are cores. Each run sweeps VGS and VDS from 0 to 3.6 V and VSB from 0 to 1.8 V for ten lengths from 0.5 to 8 um at a unit width of 4 um, and saves ID, gm, gds, gmb, vth, cgg, cgs, cgd, cdb and cdd with the settings of the run. The pfet is tabulated in magnitudes. The 30 runs took 106 s on two cores in the build of 58e31b5, and the mismatch fit another 30 s.
 
-A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by its range. The sizer will evaluate every bias point at each of the three supplies, which makes 45 points with the five corners and three temperatures. A look-up outside the table is an error that names the axis. The lengths form a set, so a length between two of them is refused too. The accuracy of the interpolation is given in the lookup table study.
+A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by its range. The sizer evaluates every bias point at each of the three supplies, which makes 45 points with the five corners and three temperatures. A look-up outside the table is an error that names the axis. The lengths form a set, so a length between two of them is refused too. The accuracy of the interpolation is given in the lookup table study.
 
-The conveyor stage of the VDCC is built. Its alpha_p and alpha_n rows are met, and its r_x and peaking budgets are not (the conveyor datasheet gives the figures and the run that made them). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The sizer and the other cells are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+## Sizer
+
+`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, judges the budgets (mirror copy error, G ratio over the window, output capacity, supply current at the upper edge, and the G ratio over mismatch), and applies each miss's remedy in turn: a longer mirror, the next k, more tail units, the next m or larger replicas. A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures.
+
+## Status
+
+The conveyor and the OTA stage of the VDCC are built. The OTA meets its G ratio and prediction rows, and the conveyor its alpha_p and alpha_n rows. The conveyor misses its r_x and peaking budgets (the conveyor datasheet gives the figures and the run that made them). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 
@@ -41,9 +49,10 @@ The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
 | Path | Contents |
 |---|---|
 | filmek/ | the tool, run as `python3 -m filmek` |
-| designs/memcap/sizes.toml | device sizes, a first cut for the conveyor until the sizer writes them |
+| designs/memcap/targets.toml | the OTA's budgets and candidates, and the conveyor's sizes, chosen ahead of the sizer and carried through |
+| designs/memcap/sizes.toml | device sizes, written by `make sizes` |
 | cells/ | netlists written by `make cells` and committed |
 | benches/ | ngspice testbenches |
 | signoff/ | memcap.toml, the locked memcap.limits.toml, pending, and crossings.toml for the corner crossings run outside CI |
 | tests/ | pytest, with cases/ (our own inputs, among them the small tables written by `make cases`) and faults/ (deliberate test bugs as patches); files taken from elsewhere will go in fixtures/, and there are none yet |
-| doc/ | datasheet.md, the device tables written by `make doc`, design_review.rst, studies/, and runs/ with the figures of each run that a document cites |
+| doc/ | datasheet.md (conveyor), ota.md (OTA datasheet), the device tables written by `make doc`, design_review.rst, studies/, and runs/ with the figures of each run that a document cites |
