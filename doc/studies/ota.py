@@ -61,7 +61,11 @@ def bench(kit, source, point):
         raise StudyError("benches/tuning.sp no longer sets .param vdd=3.3, which the study replaces")
     body = body.replace(".param vdd=3.3\n", "", 1)
     upper = ("\n* SUPPLY AT THE UPPER EDGE\nsetplot $rest\nalter vvb dc = {$rest}.vbh_v - {$rest}.vb0_v\nop\n"
-             "let supply_ua = -1e6 * i(vdd)\nprint supply_ua\n.endc\n")
+             "let supply_ua = -1e6 * i(vdd)\nprint supply_ua\n"
+             "* DELAY AT 1 MHZ AT BOTH EDGES\n"
+             + "".join(f"setplot $rest\nalter vvb dc = {{$rest}}.vb{edge}_v - {{$rest}}.vb0_v\nac lin 1 1meg 1meg\n"
+                       f"let delay_{edge}_ns = -1e9 * ph(i(vz)) / (2 * pi * 1e6)\nprint delay_{edge}_ns\n" for edge in "lh")
+             + ".endc\n")
     body = body.replace("\n.endc\n", upper, 1)
     cells = (source / "cells/ota.spice").read_text()
     return (f"* ota study at {point}\n.lib {kit.models} {point.corner}\n.temp {point.temperature:g}\n"
@@ -74,9 +78,10 @@ def simulate(kit, source, point):
     found = values(text)
     rows = (folder / "tuning_steps.txt").read_text().split("\n")[1:]
     steps = [tuple(float(field) for field in row.split()[1:3]) for row in rows if row.strip()]
-    if len(steps) != size.STEPS or "supply_ua" not in found:
-        raise StudyError(f"{folder}: the run gave {len(steps)} steps and {'a' if 'supply_ua' in found else 'no'} supply current")
-    return {"vb": [vb for vb, _ in steps], "gm": [1e-6 * gm for _, gm in steps], "supply": 1e-6 * found["supply_ua"],
+    missing = [name for name in ("supply_ua", "delay_l_ns", "delay_h_ns") if name not in found]
+    if len(steps) != size.STEPS or missing:
+        raise StudyError(f"{folder}: the run gave {len(steps)} steps and no {', '.join(missing) or 'missing value'}")
+    return {"delay": (1e-9 * found["delay_l_ns"], 1e-9 * found["delay_h_ns"]), "vb": [vb for vb, _ in steps], "gm": [1e-6 * gm for _, gm in steps], "supply": 1e-6 * found["supply_ua"],
             "edges": (found["vbl_v"], found["vb0_v"], found["vbh_v"])}
 
 
@@ -208,6 +213,7 @@ def main():
             "s_ngspice_per_v": round(math.log(found["gm"][-1] / found["gm"][0]) / (edges[2] - edges[0]), 3),
             "s_table_per_v": round(math.log(one.ratio) / (one.edges[2] - one.edges[0]), 3),
             "supply_ngspice_ua": round(1e6 * found["supply"], 3), "supply_table_ua": round(1e6 * one.supply, 3),
+            "delay_lower_ns": round(1e9 * found["delay"][0], 3), "delay_upper_ns": round(1e9 * found["delay"][1], 3),
             "mu_cox_ua_per_v2": round(1e6 * mu_cox, 3), "vt_v": round(vt, 4), "fit_vt_v": round(fit_vt, 4),
         })
 
@@ -239,6 +245,10 @@ def main():
         print(f"ota study: S at {temperature} C, ngspice {min(chosen):.2f} to {max(chosen):.2f} /V")
     top = max(summary, key=lambda row: row["supply_ngspice_ua"])
     print(f"ota study: supply at the upper edge, greatest {top['supply_ngspice_ua']:.2f} uA (tables {top['supply_table_ua']:.2f}) at {top['corner']}, {top['vdd']:g} V, {top['temp']} C")
+    slow = max(summary, key=lambda row: max(row["delay_lower_ns"], row["delay_upper_ns"]))
+    quick = min(summary, key=lambda row: min(row["delay_lower_ns"], row["delay_upper_ns"]))
+    print(f"ota study: delay at 1 MHz, {min(quick['delay_lower_ns'], quick['delay_upper_ns']):.2f} ns at {quick['corner']}, {quick['vdd']:g} V, {quick['temp']} C "
+          f"to {max(slow['delay_lower_ns'], slow['delay_upper_ns']):.2f} ns at {slow['corner']}, {slow['vdd']:g} V, {slow['temp']} C")
     print(f"ota study: {time.monotonic() - started:.0f} s")
     return 0
 
