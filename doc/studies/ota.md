@@ -45,7 +45,7 @@ At fs, 3.6 V, -40 C, the point of the worst prediction error in the sign-off run
 | 27 C | 17.0 to 17.2 | 17.0 to 17.2 | 0.658 to 0.892 | 3.62 to 3.66 |
 | 125 C | 12.8 to 12.9 | 12.8 to 12.9 | 0.508 to 0.766 | 3.56 to 3.63 |
 
-S is a property of temperature alone. It spreads by less than 1.3% over the corners and supplies at each temperature. The window moves by about 0.16 V with the corner at each temperature and by about 0.25 V from -40 to 125 C, and it spans the same G ratio everywhere because its edges are currents. A window fixed in volts would not. The square law's slope, 1/(VB - V_T), would change by a factor of about 4 across the window of the best line alone.
+S is a property of temperature alone. It spreads by less than 1.3% over the corners and supplies at each temperature. It is lower than the 16 to 35 /V that FILMEK architecture, State path, assumes for the state budgets, because the weak-inversion plateau of the 1 um nfet_g5v0d10v5 is only 18.5 /V at 27 C (tt, VDS 0.5 and 1 V, in the tables of `make luts` at 30e895b), a slope factor of about 2.1. S reaches about 92% of it. The lobe, change and drift budgets of the state path must be worked with these values. The window moves by about 0.16 V with the corner at each temperature and by about 0.25 V from -40 to 125 C, and it spans the same G ratio everywhere because its edges are currents. A window fixed in volts would not. The square law's slope, 1/(VB - V_T), would change by a factor of about 4 across the window of the best line alone.
 
 ## Supply at the upper edge
 
