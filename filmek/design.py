@@ -1,7 +1,7 @@
 import dataclasses
-import tomllib
 from pathlib import Path
 
+from . import tomlfile
 from .circuits import CIRCUITS
 from .kit import KINDS
 
@@ -91,12 +91,7 @@ def _group(cell, entry, index):
 def load(path, cell):
     """The sizes of one cell from a sizes file, checked against the cell's circuit."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizesError(f"{path}: no such sizes file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not readable TOML: {error}") from None
+    table = tomlfile.read(path, SizesError, "sizes")
     if cell not in CIRCUITS:
         raise SizesError(f"FILMEK has no circuit {cell!r}")
     entry = table.get(cell)

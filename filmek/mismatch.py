@@ -1,13 +1,12 @@
 import math
 import re
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import luts, spice
+from . import luts, spice, tomlfile
 
 DEVICES = luts.DEVICES
 WIDTH = luts.FULL.width  # um, the tables' unit
@@ -191,25 +190,13 @@ FIELDS = {"model": str, "corner": str, "temperature": float, "width": float, "le
           "seed": int, "a_vt": float, "a_vt_kit": float, "a_beta": float, "sigma_vt": list, "sigma_beta": list}
 
 
-def _value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(_value(item) for item in value) + "]"
-    if isinstance(value, float):
-        return repr(float(f"{value:.6g}"))
-    return str(value)
-
-
 def write(tables, path):
     path = Path(path)
     lines = []
     for kind, table in tables.items():
         lines.append(f"[{kind}]")
         for key, value in table.items():
-            lines.append(f"{key} = {_value(value)}" + (f"  # {UNITS[key]}" if key in UNITS else ""))
+            lines.append(f"{key} = {tomlfile.value(value)}" + (f"  # {UNITS[key]}" if key in UNITS else ""))
         lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -253,12 +240,7 @@ class Mismatch:
 
 def load(path):
     path = Path(path)
-    try:
-        tables = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise MismatchError(f"{path}: no such mismatch file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise MismatchError(f"{path}: not readable TOML: {error}") from None
+    tables = tomlfile.read(path, MismatchError, "mismatch")
     if not tables:
         raise MismatchError(f"{path}: no device tables")
     for kind, table in tables.items():

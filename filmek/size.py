@@ -1,13 +1,11 @@
-import csv
 import dataclasses
 import math
-import tomllib
 from fractions import Fraction
 from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import design, luts
+from . import design, luts, tomlfile
 from .design import CellSizes, Group
 
 SUPPLIES = (3.0, 3.3, 3.6)
@@ -78,12 +76,7 @@ def _list(table, key, where, kind=float):
 
 def load_targets(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such targets file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"{path}: not readable TOML: {error}") from None
+    table = tomlfile.read(path, SizeError, "targets")
     ota = table.get("ota")
     if not isinstance(ota, dict):
         raise SizeError(f"{path}: no [ota] targets")
@@ -574,23 +567,9 @@ def size(targets, tables, mismatch, log=None):
 HEADER = "# Written by filmek size from {targets}; do not edit, run make sizes.\n"
 
 
-def _toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, float):
-        return repr(float(f"{value:.6g}"))
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {_toml_value(item)}" for key, item in value.items()) + "}"
-    if isinstance(value, list):
-        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
-    return str(value)
-
-
 def _group_lines(cell, entry):
     lines = [f"[[{cell}.group]]"]
-    lines += [f"{key} = {_toml_value(value)}" for key, value in entry.items()]
+    lines += [f"{key} = {tomlfile.value(value)}" for key, value in entry.items()]
     return lines + [""]
 
 
@@ -646,7 +625,7 @@ def sizes_text(targets, result, source):
     lines = [HEADER.format(targets=source).rstrip()]
     for cell, entry in targets.fixed.items():
         lines += ["", f"[{cell}]"]
-        lines += [f"{key} = {_toml_value(value)}" for key, value in entry.items() if key != "group"]
+        lines += [f"{key} = {tomlfile.value(value)}" for key, value in entry.items() if key != "group"]
         lines.append("")
         for group in entry["group"]:
             lines += _group_lines(cell, group)
@@ -655,7 +634,7 @@ def sizes_text(targets, result, source):
         lines += _group_lines("ota", {"name": group.name, "kind": group.kind, "w": group.w, "l": group.l,
                                       "rail": group.rail, "members": dict(group.members)})
     lines.append("[ota.predicted]")
-    lines += [f"{key} = {_toml_value(value)}" for key, value in figures(targets, result).items()]
+    lines += [f"{key} = {tomlfile.value(value)}" for key, value in figures(targets, result).items()]
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -31,6 +31,11 @@ def run(deck, folder, init=""):
     return done.stdout
 
 
+def printed(text):
+    """The scalars that a deck prints as "name = value" lines, by lower-case name."""
+    return {name.lower(): float(number) for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+
+
 def _bare(name):
     """A saved device parameter without the v( ) or i( ) that ngspice wraps round some of them."""
     wrapped = re.fullmatch(r"[vi]\((@.*)\)", name)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from filmek import design
+from filmek import design, tomlfile
 from filmek.kit import KINDS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,24 +11,14 @@ SIZES = ROOT / "designs/memcap/sizes.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def _value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
-    return repr(value)
-
-
 def _write(folder, table):
     lines = []
     for cell, entry in table.items():
         lines.append(f"[{cell}]")
-        lines += [f"{key} = {_value(value)}" for key, value in entry.items() if key != "group"]
+        lines += [f"{key} = {tomlfile.value(value)}" for key, value in entry.items() if key != "group"]
         for group in entry["group"]:
             lines.append(f"[[{cell}.group]]")
-            lines += [f"{key} = {_value(value)}" for key, value in group.items()]
+            lines += [f"{key} = {tomlfile.value(value)}" for key, value in group.items()]
     path = folder / "sizes.toml"
     path.write_text("\n".join(lines) + "\n")
     return path

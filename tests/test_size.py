@@ -2,15 +2,13 @@ import csv
 import dataclasses
 import io
 import math
-import re
-import shutil
-import subprocess
 import tomllib
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
+import decks
 from filmek import design, luts, mismatch, netlist, size
 from filmek.kit import Kit
 from filmek.size import Miss, Point, Prediction, SizeError, Step
@@ -229,20 +227,10 @@ def test_window_out_of_reach_stops_the_sizer(targets, tables, fitted):
 
 
 # THE PREDICTION AGAINST NGSPICE
-def values(text):
-    return {name.lower(): float(number) for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
-
-
 def test_prediction_against_a_direct_ngspice_run(tmp_path, kit, result):
     """G at every step and the three replica voltages of the sized OTA, tt, 27 C, 3.3 V, within 5% and 5 mV."""
-    assert shutil.which("ngspice"), "ngspice is needed for this test"
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = f"* sized ota\n.lib {kit.models} tt\n.temp 27\n{netlist.subcircuit(result.sizes, kit)}\n{body}"
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done, found = decks.run(tmp_path, BENCH, netlist.subcircuit(result.sizes, kit), models=f".lib {kit.models} tt\n.temp 27")
     assert done.returncode == 0, done.stdout[-2000:]
-    found = values(done.stdout)
     one = next(one for one in result.predictions if one.point == TT)
     for name, predicted in zip(("vbl_v", "vb0_v", "vbh_v"), one.edges):
         assert found[name] == pytest.approx(predicted, abs=5e-3), name

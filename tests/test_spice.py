@@ -46,3 +46,14 @@ def test_failed_run_raises(tmp_path):
     with pytest.raises(SpiceError, match="ngspice failed"):
         spice.run("* broken deck\nX1 a b nosuchsubcircuit\n.control\nop\n.endc\n.end\n", tmp_path / "run")
     assert (tmp_path / "run/ngspice.log").is_file()
+
+
+# PRINTED SCALARS
+def test_printed_scalars_by_lower_case_name():
+    text = "Circuit: * deck\nVBL_v = 7.368008e-01\ngm_ratio = 3.624626e+00\nIndex   vb_v   gm_us\n0\t7.3e-01\t2.0e+02\n"
+    assert spice.printed(text) == {"vbl_v": pytest.approx(0.7368008), "gm_ratio": pytest.approx(3.624626)}
+
+
+def test_printed_leaves_out_what_is_not_a_number():
+    text = "gm_ratio = nan-ish\nsupply_ua = \nerror = vector not found\nok = -1.5e-3 extra\n"
+    assert spice.printed(text) == {}

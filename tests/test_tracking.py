@@ -1,11 +1,12 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import decks
+from filmek import spice
 from filmek.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,21 +19,8 @@ STEP = 10 ** (1 / 20)
 TRACKING = ("alpha_p_min", "alpha_p_max", "alpha_n_min", "alpha_n_max", "wp_phase_deg", "wn_phase_deg", "alpha_p_fmin_hz")
 
 
-def values(text):
-    return {name.lower(): float(number) for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
-
-
 def run(folder, cells, parameters="", models="", bench=BENCH, init="", control=""):
-    """The bench as sign-off runs it: cells and models first, the deck's own lines after its title."""
-    assert shutil.which("ngspice"), "ngspice is needed for the bench tests"
-    body = bench.read_text().split("\n", 1)[1]
-    deck = folder / "deck.sp"
-    # The last .param wins, as in sign-off's runs.
-    body = body.replace("\n.control\n", f"\n{parameters}\n.control\n{control}", 1)
-    deck.write_text(f"* tracking under test\n{models}\n{cells}\n{body}")
-    (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\n{init}\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    return done, values(done.stdout)
+    return decks.run(folder, bench, cells, parameters, models, init, control)
 
 
 def ideal(folder, parameters="", bench=BENCH, init="", control=""):
@@ -289,6 +277,6 @@ print tran_alpha
 """)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    found = values(done.stdout)
+    found = spice.printed(done.stdout)
     assert "ac_alpha" in found and "tran_alpha" in found, done.stdout[-2000:]
     assert found["tran_alpha"] == pytest.approx(found["ac_alpha"], rel=0.01)

@@ -1,12 +1,14 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import decks
+from filmek import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/tuning.sp"
@@ -22,21 +24,8 @@ FLAT = 50.0  # uS at every step, with s = 0
 ELSEWHERE = 999.0  # uS at every other point, far from any case
 
 
-def values(text):
-    return {name.lower(): float(number) for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
-
-
 def run(folder, cells, parameters=""):
-    """The bench as sign-off runs it: cells first, the deck's own lines after its title."""
-    assert shutil.which("ngspice"), "ngspice is needed for the bench tests"
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = folder / "deck.sp"
-    # The last .param wins, as in sign-off's runs.
-    body = body.replace("\n.control\n", f"\n{parameters}\n.control\n", 1)
-    deck.write_text(f"* tuning under test\n{cells}\n{body}")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    return done, values(done.stdout)
+    return decks.run(folder, BENCH, cells, parameters, timeout=60)
 
 
 def ideal(folder, parameters=""):
@@ -55,7 +44,7 @@ def post(folder, predicted, point=POINT, arguments=None):
     environment = {**os.environ, "SIGNOFF_DIR": str(folder), **point}
     arguments = [str(predicted)] if arguments is None else arguments
     done = subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    return done, values(done.stdout)
+    return done, spice.printed(done.stdout)
 
 
 def refused(done, found, message):

@@ -2,8 +2,6 @@ import argparse
 import concurrent.futures
 import csv
 import os
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,6 +15,8 @@ import numpy as np  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from common import checkout  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRATCH = ROOT / "build/studies/luts"
@@ -53,18 +53,6 @@ design = luts = spice = Kit = None
 
 class StudyError(Exception):
     pass
-
-
-def checkout(commit):
-    """The commit's own files in a scratch folder, so that the run is the commit's whatever the work tree holds."""
-    name = subprocess.run(["git", "rev-parse", "--short", commit], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    folder = SCRATCH / f"source-{name}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", name], cwd=ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
-    return name, folder
 
 
 def near(value, nodes, clearance):
@@ -426,7 +414,7 @@ def main():
     args = parser.parse_args()
     started = time.monotonic()
     SCRATCH.mkdir(parents=True, exist_ok=True)
-    name, source = checkout(args.commit)
+    name, source = checkout(args.commit, SCRATCH)
     sys.path.insert(0, str(source))
     from filmek import design, luts, spice
     from filmek.kit import Kit

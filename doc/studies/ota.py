@@ -3,9 +3,6 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,6 +14,8 @@ import numpy as np  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from common import checkout  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRATCH = ROOT / "build/studies/ota"
@@ -37,29 +36,12 @@ class StudyError(Exception):
     pass
 
 
-def checkout(commit):
-    """The commit's own files in a scratch folder, so that the run is the commit's whatever the work tree holds."""
-    name = subprocess.run(["git", "rev-parse", "--short", commit], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    folder = SCRATCH / f"source-{name}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", name], cwd=ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
-    return name, folder
-
-
-def values(text):
-    return {key.lower(): float(number) for key, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
-
-
 # NGSPICE
 def bench(kit, source, point):
     """The tuning testbench at one point, with the supply current read at the upper edge after the five steps."""
     body = (source / "benches/tuning.sp").read_text().split("\n", 1)[1]
-    if ".param vdd=3.3\n" not in body:
-        raise StudyError("benches/tuning.sp no longer sets .param vdd=3.3, which the study replaces")
-    body = body.replace(".param vdd=3.3\n", "", 1)
+    # The last .param wins, so the point's supply goes just ahead of the control block.
+    body = body.replace("\n.control\n", f"\n.param vdd={point.vdd:g}\n.control\n", 1)
     upper = ("\n* SUPPLY AT THE UPPER EDGE\nsetplot $rest\nalter vvb dc = {$rest}.vbh_v - {$rest}.vb0_v\nop\n"
              "let supply_ua = -1e6 * i(vdd)\nprint supply_ua\n"
              "* DELAY AT 1 MHZ AT BOTH EDGES\n"
@@ -68,21 +50,20 @@ def bench(kit, source, point):
              + ".endc\n")
     body = body.replace("\n.endc\n", upper, 1)
     cells = (source / "cells/ota.spice").read_text()
-    return (f"* ota study at {point}\n.lib {kit.models} {point.corner}\n.temp {point.temperature:g}\n"
-            f".param vdd={point.vdd:g}\n{cells}\n{body}")
+    return f"* ota study at {point}\n.lib {kit.models} {point.corner}\n.temp {point.temperature:g}\n{cells}\n{body}"
 
 
 def simulate(kit, source, point):
     folder = SCRATCH / f"{point.corner}_{point.vdd:g}_{point.temperature:g}"
     text = spice.run(bench(kit, source, point), folder)
-    found = values(text)
+    found = spice.printed(text)
     rows = (folder / "tuning_steps.txt").read_text().split("\n")[1:]
     steps = [tuple(float(field) for field in row.split()[1:3]) for row in rows if row.strip()]
-    missing = [name for name in ("supply_ua", "delay_l_ns", "delay_h_ns") if name not in found]
+    missing = [name for name in ("vbl_v", "vb0_v", "vbh_v", "supply_ua", "delay_l_ns", "delay_h_ns") if name not in found]
     if len(steps) != size.STEPS or missing:
-        raise StudyError(f"{folder}: the run gave {len(steps)} steps and no {', '.join(missing) or 'missing value'}")
-    return {"delay": (1e-9 * found["delay_l_ns"], 1e-9 * found["delay_h_ns"]), "vb": [vb for vb, _ in steps], "gm": [1e-6 * gm for _, gm in steps], "supply": 1e-6 * found["supply_ua"],
-            "edges": (found["vbl_v"], found["vb0_v"], found["vbh_v"])}
+        raise StudyError(f"{folder}: {len(steps)} of {size.STEPS} steps, and {', '.join(missing) or 'no value'} missing")
+    return {"vb": [vb for vb, _ in steps], "gm": [1e-6 * gm for _, gm in steps], "supply": 1e-6 * found["supply_ua"],
+            "delay": (1e-9 * found["delay_l_ns"], 1e-9 * found["delay_h_ns"]), "edges": (found["vbl_v"], found["vb0_v"], found["vbh_v"])}
 
 
 def extract(table, l):
@@ -165,7 +146,7 @@ def main():
     args = parser.parse_args()
     started = time.monotonic()
     SCRATCH.mkdir(parents=True, exist_ok=True)
-    name, source = checkout(args.commit)
+    name, source = checkout(args.commit, SCRATCH)
     sys.path.insert(0, str(source))
     from filmek import design, luts, size, spice
     from filmek.kit import Kit
