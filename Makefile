@@ -1,51 +1,75 @@
 PYTHON ?= python3
+FILMEK = $(PYTHON) -m filmek
 
 # numpy and scipy run one thread a process, as ngspice does; more only contend on small arrays.
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all sizes cells doc cases luts size netlist layout signoff test clean
+.PHONY: all sizes cells doc cases luts size netlist layout signoff test clean packages test-packages
 
 all: signoff
 
+# PYTHON PACKAGES
+# Installed from PyPI only where the interpreter lacks them.
+PIP = $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore
+
+packages:
+	@$(PYTHON) -c 'import numpy, scipy' 2>/dev/null || $(PIP) numpy scipy
+
+test-packages: packages
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PIP) pytest
+
+# BUILD OUTPUT
+# The tables and the fit are remade when the code that writes them changes, the sizes when the tables or targets do.
+TABLES = build/luts/mismatch.toml
+SIZED = build/filmek/sizes.toml
+
+$(TABLES): filmek/luts.py filmek/mismatch.py filmek/spice.py filmek/kit.py | packages
+	$(FILMEK) luts
+	$(FILMEK) mismatch
+
+$(SIZED): $(TABLES) designs/memcap/targets.toml filmek/size.py filmek/design.py | packages
+	$(FILMEK) size --out build/filmek
+
+# The lookup tables over devices, corners and temperatures, and the mismatch fit, made afresh.
+luts: packages
+	$(FILMEK) luts
+	$(FILMEK) mismatch
+
+# The OTA sized from the tables, and its predicted transconductance for the tuning bench.
+size: $(TABLES)
+	$(FILMEK) size --out build/filmek
+
+netlist: packages
+	$(FILMEK) netlist --out build/cells
+	$(FILMEK) devices --out build/doc
+
+layout: netlist
+	$(FILMEK) tile
+
+signoff: layout $(SIZED)
+	signoff run signoff/memcap.toml
+
+# COMMITTED VIEWS
 # The committed sizes, with the sizer's figures beside them; sign-off holds them equal to the ones that size builds.
 sizes: size
 	cp build/filmek/sizes.toml designs/memcap/sizes.toml
 
 # The committed netlists; sign-off holds them equal to the ones that netlist builds.
-cells:
-	$(PYTHON) -m filmek netlist
+cells: packages
+	$(FILMEK) netlist
 
 # The committed device tables, held equal to the built ones in the same way.
-doc:
-	$(PYTHON) -m filmek devices
+doc: packages
+	$(FILMEK) devices
 
-# The lookup tables over devices, corners and temperatures, and the mismatch fit; build output only.
-luts:
-	$(PYTHON) -m filmek luts
-	$(PYTHON) -m filmek mismatch
-
-# The small table of the unit tests, committed.
-cases:
-	$(PYTHON) -m filmek luts --small --corners tt --temperatures 27 --out tests/cases/luts
+# The small table of the unit tests.
+cases: packages
+	$(FILMEK) luts --small --corners tt --temperatures 27 --out tests/cases/luts
 	rm -rf tests/cases/luts/run
 
-# The OTA sized from the tables, and its predicted transconductance for the tuning bench; build output only.
-size:
-	$(PYTHON) -m filmek size --out build/filmek
-
-netlist:
-	$(PYTHON) -m filmek netlist --out build/cells
-	$(PYTHON) -m filmek devices --out build/doc
-
-layout: netlist
-	$(PYTHON) -m filmek tile
-
-signoff: layout
-	signoff run signoff/memcap.toml
-
-test:
+test: test-packages
 	$(PYTHON) -m pytest -q tests
 
 clean:
