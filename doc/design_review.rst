@@ -47,7 +47,7 @@ These are the findings of the design review of the plan.
    * - 6
      - The pinch budget was one figure with no split. Its parts (r_x C1, the mirror poles and the I_off error) already add up to about 2% before R_el C_z and wiring.
      - medium
-     - The 1.6 ns delay budget is taken at the worst corner and includes R_el C_z, wiring and the follower's inner poles. I_off is held to 1 nA, which is 0.15% of pinch. The mirror pole floor follows from the delay budget.
+     - The 1.6 ns delay budget is taken at the worst corner and includes R_el C_z, wiring and the follower's inner poles. I_off is held to 1 nA, which is 0.15% of pinch. The mirror pole floor follows from the delay budget. Revision 3 replaced the single delay budget with a share for each stage and a pinch predicted by the pole model (R3.1 below).
      - The pinch_pct row (loop bench), when the emulator top cell is built. A sizer test of the delay budget, when the sizer is built.
    * - 7
      - In inverted mode the port is a negative capacitance across the on-resistance of the RST switch. That is a pole of about 10 ns in the right half plane, so the port clips before release.
@@ -57,7 +57,7 @@ These are the findings of the design review of the plan.
    * - 8
      - The plan called the OTA mirror ratio B. The tracking bench drives z from a source, so an OTA mirror one finger short leaves α_p unchanged and the required fault is never caught.
      - medium
-     - B is now the ratio of the conveyor output mirrors and the OTA ratio is m. Fault mirror_b (a wp output mirror one unit finger short) must fail spec:alpha_p_min, and fault mirror_m (an OTA mirror one unit finger short) must fail spec:gm_error_pct.
+     - B is now the ratio of the conveyor output mirrors and the OTA ratio is m. Fault mirror_b (a wp output mirror one unit finger short) must fail spec:alpha_p_min, and fault mirror_m (an OTA mirror one unit finger short) must fail spec:gm_error_pct. Revision 3 replaced the single finger with a share of the mirror's fingers that moves the figure by twice the row's margin (R3.5 below).
      - The faults check. mirror_b comes with the tracking bench and mirror_m with the tuning bench.
    * - 9
      - α_p is measured on the conveyor cell, so the tracking bench leaves out the top-level wiring and the C1 array.
@@ -89,12 +89,12 @@ The revised plan then went through one more review. Its five findings are listed
    * - R2.1
      - At 125 C the state gain S is about 20 /V, and the lobe scales with C_M/C_port. With 3 pF of C_P the 6% lobe budget needs g_m0 V_L of about 250 nA, while 0.5 mV of v_e and 0.3 nA of I_off hold g_m0 to 2.6 uS within the 2.5 mV drift budget. A behavioural run gave a lobe of 2.3% against the 4% row.
      - high
-     - Both budgets are taken at 125 C with the C_M/C_port factor. The loop and pulse drives are scaled so that x swings V_L and V_P. g_m0 is about 4 uS, v_e is budgeted at 0.3 mV and I_off at 0.25 nA. A dead band in the V-I converter is the recorded fallback.
+     - Both budgets are taken at 125 C with the C_M/C_port factor. The loop and pulse drives are scaled so that x swings V_L and V_P. g_m0 is about 4 uS, v_e is budgeted at 0.3 mV and I_off at 0.25 nA. A dead band in the V-I converter is the recorded fallback. Revision 3 replaced the 4 uS converter and the linear drift budget with a dead-band converter of 16 to 20 uS at 125 C (R3.4 below).
      - lobe_pct, lobe_b_pct and lobe_mc_pct (loop bench), state_drift_mv and state_drift_mc_mv (pulse bench), and a sizer test that fails when the two budgets cannot hold together at 125 C.
    * - R2.2
      - With r_x C1 of 1 ns, three further poles of 0.5 ns and C_M of 15 pF at the top of the window, a pole model gives -22, -3 and +12 degrees of port phase margin with 2, 3 and 4 pF of C_P. 45 degrees needs 6.5 pF.
      - high
-     - The pole positions are budgeted (r_x C1 dominant, every other pole at most a quarter of it). The sizer computes the phase margin from its pole model with the state at either window edge, and C_P follows from it and is carried into the lobe and change budgets.
+     - The pole positions are budgeted (r_x C1 dominant, every other pole at most a quarter of it). The sizer computes the phase margin from its pole model with the state at either window edge, and C_P follows from it and is carried into the lobe and change budgets. Revision 3 replaced the quarter rule with a delay share for each stage and a pinch predicted by the pole model.
      - port_ring_pct with the state at its upper edge (step bench), and a sizer test of the pole model against an ngspice AC run of the same poles.
    * - R2.3
      - A state window fixed in volts (63 mV) spans a g_m ratio of 3.5 at 125 C but 9 at -40 C. With the OTA capacity set at the lower edge, the OTA draws at least 179 uA at the upper edge at -40 C, and the block about 320 to 365 uA before its other circuits.
@@ -109,7 +109,7 @@ The revised plan then went through one more review. Its five findings are listed
    * - R2.5
      - The sample of x cancels the OTA offset only at V_B0. With the port charge conserved after release, x moves by C_P (C_M - C_M0) v_os / (C_port α_p C1) as the state changes, about 0.1 v_os at a 20% change. With a 20 um2 input pair the worst of 40 samples gives 0.6 to 0.8 mV of v_e, and the drift reaches 5.9 to 6.6 mV.
      - medium
-     - The OTA is nulled at its input during RST with A and B shorted, or its pair is sized for a σ(v_os) of 1 mV. The term has its own line in the v_e budget.
+     - The OTA is nulled at its input during RST with A and B shorted, or its pair is sized for a σ(v_os) of 1 mV. The term has its own line in the v_e budget. Revision 3 keeps the null and replaced the v_e budget of the linear converter with the dead band, which takes the OTA term at 0.23 v_os (R3.1 and R3.4 below).
      - state_drift_mc_mv (pulse bench, 40 samples).
 
 The six cases of the second review, with the fix in the revised plan and the state of the project now.
@@ -160,3 +160,51 @@ The six cases of the second review, with the fix in the revised plan and the sta
      - The state window is defined by current (R2.3), and a window comparator gates the V-I converter's output at the edges (R2.4).
      - supply_ua and port_ring_pct with the state at its upper edge (supply and step benches).
      - Open. The window and the two benches are not built yet.
+
+Revision 3
+----------
+
+The OTA, sized from the tables, measured a state gain S of 12.8, 17.1 and 21.9 /V at 125, 27 and -40 C, below the 16 to 35 /V that revision 2 assumed, and its G lagged by 3.0 to 4.4 ns at the upper window edge and 5.7 to 7.8 ns at the lower one. With the conveyor as built, a pole model put the pinch at 4.5 to 5.7%. The plan was revised: a delay share for each stage and a pinch predicted by the pole model, OTA mirrors sized for their delay first, a V-I converter with a dead band, the supply budget as a sum of lines, and a CI time budget. One more review, with only the requirements and the revised plan, worked cases through it. Its five findings follow. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R3.1
+     - Once the state has moved, v_AB at zero charge is v_os (C_M - C_M0)/C_port. In the loop bench C_M is 23% below C_M0 at the zero crossings, so each mV of OTA offset adds 0.22% of pinch, and the 6 to 8 mV of 40 samples take 1.3 to 1.8% of the 2% row. Across the window the same term at x is 0.23 v_os, not 0.1 v_os.
+     - high
+     - The OTA input null during RST stays, with a reach of 12.1 mV. The pinch budget carries the offset term at 0.3%, so v_os after the null must be at most 1.4 mV over 40 samples, and the dead band takes the OTA term at 0.23 v_os.
+     - pinch_pct and pinch_mc_pct (loop bench), the own row ota_null_mc_mv, and a sizer test of the offset term against a hand calculation.
+     - Open. The OTA input null, the top cell and the loop bench are not built yet.
+   * - R3.2
+     - 340 uA less 10 uA of IBIAS and 165 uA for the OTA left 165 uA for the conveyor and every other branch. The conveyor drew 131 uA with r_x of 215 to 586 Ohm, and 100 Ohm needs more follower gain.
+     - high
+     - The supply budget is a sum of lines (IBIAS 10, OTA 150, conveyor 150, R_el 15, V-I converter with band and comparator 20, servo and null 10, bias and sequencer 5, 360 uA in all), and the sizer fails on the sum.
+     - supply_ua (supply bench), and a sizer test in which the lines miss the total by one line.
+     - Open. The sizer judges the OTA's line alone, and the other cells are not sized yet.
+   * - R3.3
+     - In weak inversion the same current gives 1.71 times the g_m at -40 C that it gives at 125 C. With C_M of 15 pF at the upper edge at 125 C, C_M is 25.6 pF at -40 C, where 7 pF of C_P leaves 25 degrees of phase margin. Setting C_P there (9.8 pF) leaves a lobe of 4.0 to 4.5% and a change of 19.4% from the middle of the window at 125 C.
+     - high
+     - The window holds the g_m ratio, not g_m. The pole model and the lobe and change budgets carry C_M(T). C_P is set at the upper edge at -40 C. RST presets the state at the edge from which the mode moves it, so the change uses the whole window (about 41% at 125 C). The loop bench signs its drive so that the state moves inward with either side driven.
+     - cm_change_pct and lobe_pct at 125 C, port_ring_pct at -40 C, pinch_b_pct and lobe_b_pct.
+     - Open. The OTA's S is measured (OTA study). The state path, C_P and the benches are not built yet.
+   * - R3.4
+     - With x swinging 45 mV a dead band of 3 to 5 mV takes 7 to 11% of the lobe. At 10 uS and a band of 5 mV the lobe is 3.97%, and 3.5% with x swinging 40 mV, inside the range of 10 to 13 uS that the revised table gave.
+     - medium
+     - g_m0 is set from the lobe budget with the band's loss and with C_P set at -40 C, which gives 16 to 20 uS at 125 C. The lobe is budgeted at the low end of the x swing and the high end of the band.
+     - lobe_pct at 125 C and 3.0 V, and a sizer test of the band's loss against the behavioural value at one point.
+     - Open. The V-I converter and the state budget in the sizer are not built yet.
+   * - R3.5
+     - The OTA's G is the mean of its two halves, so one finger short in one output mirror of N fingers moves G by 1/(2N), 12.5% at N = 4, inside the 15% row once the prediction errs the other way. A wp copy of 10 fingers one finger short moves α_p by about 5%, so alpha_p_min lands between 0.94 and 0.96.
+     - medium
+     - Each fault patch removes enough fingers of one mirror to move its figure by at least twice the row's margin at the counts in the committed sizes: a quarter of one wp copy, half of one OTA output mirror, or one finger where the mirror has fewer than four or three. The mirrors are never drawn smaller so that a fault gets caught.
+     - The faults mirror_b and mirror_m in sign-off, and a unit test that applies each patch to a copy of the committed sizes and holds its move against twice the margin of its row (2 x 5% for alpha_p_min, 2 x 15% for gm_error_pct).
+     - Met. mirror_b removes one of the four MPW fingers, which moves α_p by 25%. mirror_m removes one of the two fingers of MPA, the input of the straight PMOS mirror, so G rises by half and the gm error reads 33%.
+
+The reviewer could not show that the CI time budget fails. It noted that the pulse bench fits only with a step limit near 20 ns through its holds and gap, and the plan now says so.
