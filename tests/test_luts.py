@@ -1,4 +1,3 @@
-import dataclasses
 import json
 import re
 import shutil
@@ -68,6 +67,12 @@ def test_width_is_whole_units(nfet):
     assert nfet.lookup("id", 1.0, 1.2, 1.8, w=12.0) == 3 * nfet.lookup("id", 1.0, 1.2, 1.8)
 
 
+@pytest.mark.parametrize("width", [0.0, -4.0, -8.0])
+def test_width_of_no_units_is_refused(nfet, width):
+    with pytest.raises(LutError, match=r"w = .* is not a whole number"):
+        nfet.lookup("id", 1.0, 1.2, 1.8, w=width)
+
+
 def test_width_scales_currents_and_capacitances(nfet):
     unit = nfet.point(1.0, 1.25, 1.65, 0.45)
     double = nfet.point(1.0, 1.25, 1.65, 0.45, w=8.0)
@@ -124,6 +129,34 @@ def test_garbled_tables(tmp_path):
     for path, why in ((text, "garbled"), (cut, "garbled"), (short, "garbled.*gds"), (shape, "gm has shape"), (empty, "not finite")):
         with pytest.raises(LutError, match=why):
             Table.load(path)
+
+
+@pytest.mark.parametrize("axis, nodes", [("vsb", [0.0]), ("vsb", [0.0, 0.0]), ("vds", [0.0, 3.6, 1.8]),
+                                         ("vgs", [0.0, 0.1, 0.1, 0.3]), ("lengths", [2.0, 1.0])])
+def test_axis_that_does_not_rise_is_refused(axis, nodes):
+    axes = {"lengths": [1.0, 2.0], "vsb": [0.0, 1.8], "vds": [0.0, 1.8, 3.6], "vgs": [0.0, 0.1, 0.2, 0.3]}
+    axes[axis] = nodes
+    shape = tuple(len(axes[name]) for name in ("lengths", "vsb", "vds", "vgs"))
+    data = {quantity: np.ones(shape) for quantity in QUANTITIES}
+    with pytest.raises(LutError, match=f"axis {axis} is not rising"):
+        Table({"width": 4.0}, axes["lengths"], axes["vsb"], axes["vds"], axes["vgs"], data)
+
+
+@pytest.mark.parametrize("field, value", [("device", "pfet"), ("model", "sky130_fd_pr__pfet_g5v0d10v5"),
+                                          ("temperature", 125), ("temperature", -40)])
+def test_table_of_another_device_or_temperature_is_refused(tmp_path, field, value):
+    with np.load(CASES / "nfet_tt_27.npz") as stored:
+        arrays = dict(stored)
+    settings = json.loads(str(arrays["settings"]))
+    np.savez(tmp_path / "nfet_tt_27.npz", **{**arrays, "settings": json.dumps({**settings, field: value})})
+    with pytest.raises(LutError, match=f"{field} is {value!r}"):
+        Tables(tmp_path).table("nfet", "tt", 27)
+
+
+def test_unknown_corner(tmp_path):
+    shutil.copy(CASES / "nfet_tt_27.npz", tmp_path / "nfet_nokit_27.npz")
+    with pytest.raises(LutError, match="no table for corner 'nokit'"):
+        Tables(tmp_path).table("nfet", "nokit", 27)
 
 
 def test_table_of_another_kit_or_corner_is_refused(tmp_path):
@@ -201,6 +234,22 @@ def test_density_round_trip_and_limits(pfet):
             pfet.at_density(outside, 4.0, 1.8)
 
 
+def test_density_at_either_end_of_the_sweep():
+    table = synthetic([20, 18, 15, 10, 5], current=[1e-8, 1e-7, 1e-6, 1e-5, 1e-4])
+    assert table.at_density(1e-8 / 4, 1.0, 1.8)["vgs"] == 0.0
+    assert table.at_density(1e-4 / 4, 1.0, 1.8)["vgs"] == pytest.approx(0.4)
+    for outside in (0.999e-8 / 4, 1.001e-4 / 4):
+        with pytest.raises(LutError, match=r"id/w = .* outside the table"):
+            table.at_density(outside, 1.0, 1.8)
+
+
+@pytest.mark.parametrize("current", [[1e-8, 1e-7, 1e-7, 1e-5, 1e-4], [1e-8, 1e-7, 1e-6, 1e-5, 0.9e-5]])
+def test_density_of_a_current_that_does_not_rise_is_refused(current):
+    table = synthetic([20, 18, 15, 10, 5], current=current)
+    with pytest.raises(LutError, match="ID/W does not rise with vgs"):
+        table.at_density(2e-8, 1.0, 1.8)
+
+
 # AGAINST NGSPICE
 def test_interpolation_against_a_direct_operating_point(tmp_path, nfet):
     """An off-grid point of the coarse committed table against ngspice at the same bias."""
@@ -225,6 +274,72 @@ def test_interpolation_against_a_direct_operating_point(tmp_path, nfet):
     assert table["gds"] == pytest.approx(direct["gds"], rel=0.15)
 
 
+# INTERPOLATION BETWEEN NODES
+def separable(vsb, vds, vgs):
+    """Every quantity at one bias: currents and conductances exponential along VGS and VSB, gds also along VDS,
+    and every other dependence a straight line."""
+    values = {}
+    for quantity in QUANTITIES:
+        along_vds = np.exp(-20 * vds) if quantity == "gds" else 0.01 + vds
+        if quantity in ("id", "gm", "gds", "gmb"):
+            values[quantity] = 1e-6 * np.exp(20 * vgs) * along_vds * np.exp(-3 * vsb)
+        elif quantity == "vth":
+            values[quantity] = 0.7 + 0.05 * vgs + 0.1 * vds + 0 * vsb  # flat along VSB
+        else:
+            values[quantity] = 1e-15 * (1 + vgs) * (1 + 2 * vds) * (1 + 0.5 * vsb)
+    return values
+
+
+@pytest.mark.parametrize("vsb, vds, vgs", [(0.3, 0.15, 0.2), (0.3, 0.2, 0.3), (0.45, 0.2, 0.2), (0.45, 0.3, 0.5),
+                                           (0.0, 0.05, 0.55)])
+def test_interpolation_follows_each_quantity_along_each_axis(vsb, vds, vgs):
+    """Between nodes a table of exponentials and straight lines gives their own values back.
+
+    gds falls e^2 for every 0.1 V of VDS, which a straight line between VDS nodes misses several fold.
+    """
+    nodes = {"vsb": np.array([0.0, 0.3, 0.6, 0.9]), "vds": np.array([0.0, 0.1, 0.2, 0.4]), "vgs": np.array([0.0, 0.2, 0.4, 0.6])}
+    body, drain, gate = np.meshgrid(nodes["vsb"], nodes["vds"], nodes["vgs"], indexing="ij")
+    data = {quantity: values[None] for quantity, values in separable(body, drain, gate).items()}
+    table = Table({"width": 4.0}, [1.0], nodes["vsb"], nodes["vds"], nodes["vgs"], data)
+    expected = separable(vsb, vds, vgs)
+    for quantity in QUANTITIES:
+        assert table.lookup(quantity, 1.0, vgs, vds, vsb) == pytest.approx(expected[quantity], rel=1e-9), quantity
+
+
+# REBUILT NODES
+# Nodes of the committed tables at two lengths and every third VGS step. VDS stays clear of 0 V, where ngspice's
+# cdb changes with the step of the sweep.
+REBUILT = luts.Grid((0.5, 4.0), 4.0, (0.0, 3.6, 0.3), ((0.3, 3.3, 1.5),), (0.0, 1.8, 0.9))
+
+
+@pytest.fixture(scope="module")
+def rebuilt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rebuilt")
+    luts.build(Kit(), folder, corners=("tt",), temperatures=(27,), grid=REBUILT, jobs=2)
+    return {device: Table.load(folder / f"{device}_tt_27.npz") for device in luts.DEVICES}
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_rebuilt_nodes_match_the_committed_table(rebuilt, nfet, pfet, device):
+    table, committed = rebuilt[device], {"nfet": nfet, "pfet": pfet}[device]
+    lengths = [list(committed.lengths).index(length) for length in table.lengths]
+    columns = [int(np.flatnonzero(np.isclose(committed.vds, vds))[0]) for vds in table.vds]
+    rows = [int(np.flatnonzero(np.isclose(committed.vgs, vgs))[0]) for vgs in table.vgs]
+    assert list(table.vsb) == list(committed.vsb)
+    for quantity in QUANTITIES:
+        expected = committed.data[quantity][lengths][:, :, columns][:, :, :, rows]
+        assert np.allclose(table.data[quantity], expected, rtol=1e-6, atol=0), quantity
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_body_bias_raises_the_threshold(rebuilt, device):
+    """VSB reverse-biases the body of either device, so vth rises and the current at a fixed VGS falls."""
+    table = rebuilt[device]
+    assert np.all(np.diff(table.data["vth"], axis=1) > 0.05)
+    on = table.vgs >= 1.5
+    assert np.all(np.diff(table.data["id"][..., on], axis=1) < 0)
+
+
 def test_tables_reach_the_weakest_density():
     grid = luts.SMALL
     shape = (len(grid.lengths), len(grid.axis("vsb")), len(grid.axis("vds")), len(grid.axis("vgs")))
@@ -233,6 +348,17 @@ def test_tables_reach_the_weakest_density():
     luts.reaches_down(current, grid, "case")
     current[1, 0, :, 0] = 1.001e-9 * grid.width
     with pytest.raises(LutError, match="at l = 1 um the least ID/W is 1e-09"):
+        luts.reaches_down(current, grid, "case")
+
+
+def test_weakest_density_is_held_at_the_state_path_drain():
+    grid = luts.SMALL
+    vds = grid.axis("vds")
+    shape = (len(grid.lengths), len(grid.axis("vsb")), len(vds), len(grid.axis("vgs")))
+    current = np.full(shape, 1e-6)
+    current[..., 0] = 0.5e-9 * grid.width
+    current[0, 0, vds == 1.5, 0] = 2e-9 * grid.width
+    with pytest.raises(LutError, match="at l = 0.5 um the least ID/W is 2e-09"):
         luts.reaches_down(current, grid, "case")
 
 
@@ -270,12 +396,68 @@ def test_a_failed_run_leaves_no_table(tmp_path, monkeypatch, capsys):
     assert not list(tmp_path.glob("*.npz"))
 
 
+# SWEEPS READ BACK
+# Two VDS segments, as in the full grid, so that the parts of one VSB step are joined.
+SWEPT = luts.Grid((1.0, 2.0), 4.0, (0.0, 1.0, 0.25), ((0.0, 0.2, 0.1), (0.5, 1.5, 0.5)), (0.0, 0.6, 0.3))
+
+
+def swept_current(length, vsb, vds, vgs):
+    return 1e-10 * np.exp(5 * vgs) * (1 + vds) * (1 + length) * (1 + vsb)
+
+
+def fake_sweeps(monkeypatch, device, gate_error=0.0, drain_error=0.0, short=False):
+    """ngspice replaced by raw files of the SWEPT grid; an error is added at the last gate and drain of the last VSB step."""
+    model = Kit().device(device)
+    sign = 1 if device == "nfet" else -1
+    vgs, vsb = SWEPT.axis("vgs"), SWEPT.axis("vsb")
+    if short:
+        vgs = vgs[:-1]
+
+    def read_raw(path):
+        step, part = (int(number) for number in re.fullmatch(r"vsb(\d+)_(\d+)\.raw", Path(path).name).groups())
+        vds = luts._steps(*SWEPT.vds[part])
+        drain, gate = np.repeat(vds, len(vgs)), np.tile(vgs, len(vds))
+        vectors = {}
+        for index, length in enumerate(SWEPT.lengths):
+            for parameter in luts.PARAMETERS:
+                vectors[f"@m.x{index}.m{model}[{parameter}]"] = np.full(len(gate), 1e-15)
+            vectors[f"@m.x{index}.m{model}[id]"] = swept_current(length, vsb[step], drain, gate)
+        if step == len(vsb) - 1:
+            gate = gate.copy()
+            gate[-1] += gate_error
+            if part == len(SWEPT.vds) - 1:
+                drain = drain.copy()
+                drain[-1] += drain_error
+        return {"v(v-sweep)": sign * gate, "v(d)": sign * drain, **vectors}
+
+    monkeypatch.setattr(luts.spice, "run", lambda deck, folder, init="": "")
+    monkeypatch.setattr(luts.spice, "read_raw", read_raw)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_a_sweep_on_the_grid_is_written(tmp_path, monkeypatch, device):
+    fake_sweeps(monkeypatch, device, gate_error=0.9e-6, drain_error=-0.9e-6)
+    table = Table.load(luts.build_one(Kit(), device, "tt", 27, SWEPT, tmp_path))
+    assert list(table.vds) == [0.0, 0.1, 0.2, 0.5, 1.0, 1.5]
+    length, vsb, vds, vgs = np.meshgrid(SWEPT.lengths, table.vsb, table.vds, table.vgs, indexing="ij")
+    assert np.allclose(table.data["id"], swept_current(length, vsb, vds, vgs), rtol=1e-6, atol=0)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+@pytest.mark.parametrize("error", [{"drain_error": 1.1e-6}, {"drain_error": -1.1e-6}, {"gate_error": 1.1e-6},
+                                   {"gate_error": -1.1e-6}])
+def test_a_sweep_off_the_grid_is_refused(tmp_path, monkeypatch, device, error):
+    fake_sweeps(monkeypatch, device, **error)
+    with pytest.raises(LutError, match="the swept voltages are not the table's grid"):
+        luts.build_one(Kit(), device, "tt", 27, SWEPT, tmp_path)
+    assert not list(tmp_path.glob("*.npz"))
+
+
 def test_a_sweep_of_the_wrong_length_is_refused(tmp_path, monkeypatch):
-    short = dataclasses.replace(luts.SMALL, vgs=(0.0, 3.5, 0.1))
-    real = luts.deck
-    monkeypatch.setattr(luts, "deck", lambda kit, device, corner, temperature, grid: real(kit, device, corner, temperature, short))
-    with pytest.raises(LutError, match=r"the sweeps gave \d+ points, not 13 x 37"):
-        luts.build_one(Kit(), "nfet", "tt", 27, luts.SMALL, tmp_path)
+    fake_sweeps(monkeypatch, "nfet", short=True)
+    with pytest.raises(LutError, match=r"the sweeps gave 24 points, not 6 x 5"):
+        luts.build_one(Kit(), "nfet", "tt", 27, SWEPT, tmp_path)
+    assert not list(tmp_path.glob("*.npz"))
 
 
 # PCHIP

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -44,6 +45,12 @@ def test_extract_rejects_zero_current():
         mismatch.extract((15.0, 5.0), [1e-6, 1e-5], [[0.0, 1e-5]])
 
 
+@pytest.mark.parametrize("nominal", [[0.0, 1e-5], [1e-6, -1e-5]])
+def test_extract_rejects_a_nominal_without_current(nominal):
+    with pytest.raises(MismatchError, match="no current"):
+        mismatch.extract((15.0, 5.0), nominal, [[1e-6, 1e-5]])
+
+
 # BIAS POINTS
 @pytest.mark.parametrize("ratio, expected", [
     ([1, 30, 16, 14.5, 6, 5.2, 4.9], [3, 6]),
@@ -69,6 +76,14 @@ def test_bias_points_limit(last, fails):
         assert mismatch.bias_points(np.linspace(0, 1, 4), np.ones(4), ratio) == [1, 3]
 
 
+@pytest.mark.parametrize("current", [0.0, -1e-12])
+def test_bias_points_need_current_at_every_gate_voltage(current):
+    ratio = np.array([30, 15, 10, 5.0])
+    currents = np.array([current, 1e-6, 1e-5, 1e-4])
+    with pytest.raises(MismatchError, match="the nominal device carries no current"):
+        mismatch.bias_points(np.linspace(0, 1, 4), currents, currents * ratio)
+
+
 # FIT
 def test_fit_hand_value():
     # sigma sqrt(W L) is 5 * 2 = 10 at L = 1 and 2 * 4 = 8 at L = 4, so A = 9.
@@ -84,6 +99,11 @@ def test_fit_exact_pelgrom():
 def test_fit_needs_a_sigma_a_length():
     with pytest.raises(MismatchError):
         mismatch.fit((1.0, 2.0), (3.0,))
+
+
+def test_fit_needs_a_length():
+    with pytest.raises(MismatchError, match="0 lengths for 0 sigmas"):
+        mismatch.fit((), ())
 
 
 def test_uncertainty_hand_value():
@@ -147,6 +167,99 @@ def test_unknown_kind(tmp_path):
         mismatch.device(Kit(), "res", tmp_path)
 
 
+# DEVICE FROM DRAWN SAMPLES
+def pelgrom_sweep(a_vt, a_beta, calls):
+    """mismatch.sweep replaced by an EKV device whose samples are drawn at exactly a_vt (mV um) and a_beta (% um).
+
+    Every sample's current is the nominal one times exp(dbeta/beta - (gm/ID) dVT), which the extraction inverts
+    exactly, and the kit's delvto is that dVT with the pfet's sign.
+    """
+    def sweep(kit, kind, section, lengths, samples, seed, folder):
+        calls.append((kind, section, seed))
+        gate = np.round(np.arange(0, mismatch.GATE + 1e-9, mismatch.STEP), 6)
+        slope = 2 * 1.5 * 0.02585
+        inversion = np.log1p(np.exp((gate - 0.7) / slope))
+        nominal = 1e-6 * inversion ** 2
+        gm = 2e-6 * inversion / (1 + np.exp(-(gate - 0.7) / slope)) / slope
+        unit = np.linspace(-1, 1, samples)
+        unit = unit / np.std(unit, ddof=1)
+        area = np.sqrt(mismatch.WIDTH * np.asarray(lengths))[:, None]
+        dvt, dbeta = 1e-3 * a_vt * unit / area, 1e-2 * a_beta * unit[::-1] / area
+        shape = (len(lengths), samples, len(gate))
+        if section == mismatch.NOMINAL:
+            current, drawn = np.broadcast_to(nominal, shape), np.zeros(shape[:2])
+        else:
+            current = nominal * np.exp(dbeta[..., None] - (gm / nominal) * dvt[..., None])
+            drawn = dvt * (-1 if kind == "pfet" else 1)
+        return gate, current, np.broadcast_to(gm, shape), drawn
+
+    return sweep
+
+
+@pytest.mark.parametrize("kind, kit_vt", [("nfet", 8.2), ("pfet", 12.0)])
+def test_device_figures_against_hand_values(tmp_path, monkeypatch, kind, kit_vt):
+    calls = []
+    monkeypatch.setattr(mismatch, "sweep", pelgrom_sweep(9.0, 0.5, calls))
+    lengths = (1.0, 4.0)
+    table = mismatch.device(Kit(), kind, tmp_path, lengths=lengths, samples=5, seed=3)
+    assert calls == [(kind, "tt", 3), (kind, "tt_mm", 3)]
+    # sigma(VT) of 9 / sqrt(4 L) mV and sigma(beta) of 0.5 / sqrt(4 L) %, so 4.5 and 2.25 mV, 0.25 and 0.125 %
+    assert table["sigma_vt"] == pytest.approx([4.5, 2.25], rel=1e-9)
+    assert table["sigma_drawn"] == pytest.approx([4.5, 2.25], rel=1e-9)
+    assert table["sigma_beta"] == pytest.approx([0.25, 0.125], rel=1e-9)
+    assert table["a_vt"] == pytest.approx(9.0, rel=1e-9)
+    # the difference of two devices: sqrt(2) * 9 = 12.7279 mV um
+    assert table["a_vt_pair"] == pytest.approx(12.727922, rel=1e-6)
+    assert table["a_beta"] == pytest.approx(0.5, rel=1e-9)
+    assert table["a_vt_kit"] == pytest.approx(kit_vt)
+    assert table["a_vt_difference"] == pytest.approx(9.0 / kit_vt - 1, rel=1e-9)
+    assert table["a_vt_uncertainty"] == pytest.approx(1 / math.sqrt(16))
+    for high, low in table["gmid"]:
+        assert high == pytest.approx(15, rel=0.05) and low == pytest.approx(5, rel=0.05)
+
+
+def test_mirror_pair_from_the_fitted_coefficients(tmp_path, monkeypatch):
+    monkeypatch.setattr(mismatch, "sweep", pelgrom_sweep(9.0, 0.5, []))
+    table = mismatch.device(Kit(), "nfet", tmp_path, lengths=(1.0, 4.0), samples=5)
+    loaded = mismatch.load(mismatch.write({"nfet": table}, tmp_path / "mismatch.toml"))
+    # one device of 4 by 1 um: 4.5 mV and 0.25 %; at gm/ID = 15 the pair has sqrt(2) hypot(0.0675, 0.0025)
+    assert loaded.mirror("nfet", 4.0, 1.0, 15.0) == pytest.approx(0.0955257, rel=1e-5)
+
+
+@pytest.mark.parametrize("samples, fails", [(1, True), (2, False)])
+def test_device_needs_two_samples(tmp_path, monkeypatch, samples, fails):
+    monkeypatch.setattr(mismatch, "sweep", pelgrom_sweep(9.0, 0.5, []))
+    if fails:
+        with pytest.raises(MismatchError, match="1 samples give no sigma"):
+            mismatch.device(Kit(), "nfet", tmp_path, lengths=(1.0,), samples=samples)
+    else:
+        table = mismatch.device(Kit(), "nfet", tmp_path, lengths=(1.0,), samples=samples)
+        assert table["sigma_vt"] == pytest.approx([4.5], rel=1e-9)
+
+
+def test_device_needs_the_kit_library(tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(MismatchError, match="no such library"):
+        mismatch.device(Kit(root=tmp_path), "nfet", tmp_path / "run")
+
+
+def test_build_draws_each_kind_from_its_own_seed(tmp_path, monkeypatch):
+    calls = []
+
+    def device(kit, kind, folder, seed):
+        calls.append((kind, Path(folder), seed))
+        return _table(model=kit.device(kind), seed=seed)
+
+    monkeypatch.setattr(mismatch, "device", device)
+    for out in ("first", "second"):
+        loaded = mismatch.load(mismatch.build(Kit(), tmp_path / out, jobs=1))
+        assert loaded.tables["nfet"]["seed"] != loaded.tables["pfet"]["seed"]
+    seeds = {kind: seed for kind, _, seed in calls}
+    assert sorted(calls) == sorted((kind, tmp_path / out / "run" / kind, seeds[kind]) for out in ("first", "second")
+                                   for kind in ("nfet", "pfet"))
+    assert seeds["nfet"] == mismatch.SEED
+
+
 # TOML
 def _table(**changes):
     table = {"model": "sky130_fd_pr__nfet_g5v0d10v5", "corner": "tt_mm", "temperature": 27.0, "width": 4.0,
@@ -164,6 +277,14 @@ def test_round_trip_and_hand_values(tmp_path):
     assert loaded.sigma_beta("nfet", 4.0, 1.0) == pytest.approx(5e-3)
     # sqrt(2) sqrt((10 * 5e-3)^2 + 5e-3^2) = sqrt(2) * 0.0502494
     assert loaded.mirror("nfet", 2.0, 2.0, 10.0) == pytest.approx(0.0710634, rel=1e-5)
+
+
+def test_least_fields_load(tmp_path):
+    table = _table(a_vt=1e-9, a_beta=0.0, temperature=27, lengths=[1, 4])
+    loaded = mismatch.load(mismatch.write({"nfet": table}, tmp_path / "mismatch.toml"))
+    assert loaded.sigma_beta("nfet", 4.0, 1.0) == 0.0
+    assert loaded.tables["nfet"]["temperature"] == 27.0 and isinstance(loaded.tables["nfet"]["temperature"], float)
+    assert loaded.sigma_vt("nfet", 1.0, 1.0) == pytest.approx(1e-12)
 
 
 def test_missing_device(tmp_path):
@@ -194,7 +315,8 @@ def test_garbled_file(tmp_path, text):
 
 @pytest.mark.parametrize("changes", [
     {"a_vt": None}, {"a_vt": "8.2"}, {"samples": 200.0}, {"seed": True}, {"a_vt": 0.0}, {"a_beta": -0.1},
-    {"sigma_vt": [5.0]}, {"sigma_beta": [0.5, "x"]},
+    {"sigma_vt": [5.0]}, {"sigma_beta": [0.5, "x"]}, {"sigma_beta": [0.5]}, {"lengths": [1.0, "4"]},
+    {"sigma_vt": [5.0, True]}, {"a_vt": -1e-9},
 ])
 def test_bad_fields(tmp_path, changes):
     path = mismatch.write({"nfet": _table(**changes)}, tmp_path / "mismatch.toml")

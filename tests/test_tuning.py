@@ -211,6 +211,23 @@ def test_own_point_is_picked(flat, tmp_path, corner, vdd, temp, point):
     assert found["gm_error_pct"] == pytest.approx(4, abs=1e-6)
 
 
+@pytest.mark.parametrize(
+    "vdd, temp, matches",
+    [
+        ("3.6009", "-40", True), ("3.5991", "-40", True), ("3.6", "-39.9991", True), ("3.6", "-40.0009", True),
+        ("3.6011", "-40", False), ("3.5989", "-40", False), ("3.6", "-39.9989", False), ("3.6", "-40.0011", False),
+    ],
+)
+def test_point_either_side_of_the_tolerance(flat, tmp_path, vdd, temp, matches):
+    predicted = prediction(tmp_path, [52.0, 50.0, 50.0, 50.0, 50.0])
+    done, found = post(flat, predicted, {**POINT, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp})
+    if matches:
+        assert done.returncode == 0, done.stderr
+        assert found["gm_error_pct"] == pytest.approx(4, abs=1e-6)
+    else:
+        refused(done, found, "no rows")
+
+
 def test_further_columns_are_ignored(flat, tmp_path):
     predicted = prediction(tmp_path, [51.0] * 5, extra=",note")
     predicted.write_text(predicted.read_text().replace("\n", ",x\n").replace(",note,x\n", ",note\n", 1))
@@ -255,6 +272,7 @@ def test_missing_prediction_fails(flat, tmp_path):
         (lambda text: text.replace(own_rows(text)[2], own_rows(text)[2].replace(",10,", ",nan,")), "not finite"),
         (lambda text: text.replace(own_rows(text)[2], own_rows(text)[2].replace(",-40,2,", ",-40,2.5,")), "whole step"),
         (lambda text: text.replace("tt,3.3,27,0,", "tt,3.3V,27,0,"), "not a number"),
+        (lambda text: text.replace("tt,3.3,27,0,", ",3.3,27,0,"), "no corner"),
     ],
 )
 def test_garbled_prediction_fails(flat, tmp_path, change, message):
@@ -348,6 +366,36 @@ def test_garbled_steps_fail(flat, tmp_path, change, message):
     refused(done, found, message)
 
 
+@pytest.mark.parametrize(
+    "step, message",
+    [("-1", "step -1 is outside 0 to 4"), ("5", "step 5 is outside 0 to 4"), ("-0.1", "not a whole step"),
+     ("4.1", "not a whole step")],
+)
+def test_simulated_step_past_either_end_fails(flat, tmp_path, step, message):
+    # A sixth row, so that each step of the window is still there once.
+    folder = copy_of_steps(flat, tmp_path / "run", lambda text: text + f" {step} 1.0 50\n")
+    done, found = post(folder, prediction(tmp_path, [FLAT] * 5))
+    refused(done, found, message)
+
+
+def test_simulated_steps_in_any_order_pass(tmp_path):
+    # Plain step numbers, from 4 down to 0, with G of 40 uS at step 0 and 60 uS at step 4.
+    folder = tmp_path / "run"
+    folder.mkdir()
+    rows = [f"{step} {0.9 + 0.05 * step:.2f} {40.0 + 5 * step:g}" for step in (4, 3, 2, 1, 0)]
+    (folder / "tuning_steps.txt").write_text("\n".join(["step vb_v gm_us", *rows]) + "\n")
+    done, found = post(folder, prediction(tmp_path, [44.0, 45.0, 50.0, 55.0, 60.0]))
+    assert done.returncode == 0, done.stderr
+    assert found["gm_error_pct"] == pytest.approx(10, abs=1e-6)
+    assert found["gm_error_step"] == 0
+
+
+def test_simulated_gain_of_zero_fails(flat, tmp_path):
+    folder = copy_of_steps(flat, tmp_path / "run", lambda text: text.replace("5.000000000000e+01", "0", 1))
+    done, found = post(folder, prediction(tmp_path, [FLAT] * 5))
+    refused(done, found, "simulated G is 0 uS at step 0, not positive")
+
+
 def test_missing_steps_fail(tmp_path):
     predicted = prediction(tmp_path, [FLAT] * 5)
     done, found = post(tmp_path, predicted)
@@ -355,12 +403,18 @@ def test_missing_steps_fail(tmp_path):
 
 
 # ENVIRONMENT AND ARGUMENTS
-@pytest.mark.parametrize("name", ["SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
 def test_missing_point_fails(flat, tmp_path, name):
     predicted = prediction(tmp_path, [FLAT] * 5)
     point = {**POINT, name: ""}
     done, found = post(flat, predicted, point)
     refused(done, found, f"{name} is not set")
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "3.6V"), ("SIGNOFF_TEMP", "cold"), ("SIGNOFF_VDD", "nan")])
+def test_point_that_is_no_number_fails(flat, tmp_path, name, value):
+    done, found = post(flat, prediction(tmp_path, [FLAT] * 5), {**POINT, name: value})
+    refused(done, found, f"{name} is not (a number|finite)")
 
 
 def test_argument_count(flat, tmp_path):
