@@ -111,6 +111,10 @@ def load(path, cell):
         for device in group.members:
             if circuit.devices[device].kind != group.kind:
                 raise SizesError(f"{path}: {device} is a {circuit.devices[device].kind}, but group {group.name} holds {group.kind}")
+    nets = set(circuit.ports) | {net for device in circuit.devices.values() for net in device.nets}
+    for group in groups:
+        if group.rail not in nets:
+            raise SizesError(f"{path}: group {group.name} has its rail on {group.rail}, which is no net of {cell}")
     names = {group.name for group in groups}
     if len(names) != len(groups):
         raise SizesError(f"{path}: {cell} has two groups of one name")

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -76,6 +77,15 @@ def test_group_not_a_table(tmp_path):
         design.load(path, "conveyor")
 
 
+@pytest.mark.parametrize("text", ['[conveyor]\nnote = "no groups"\n', '[ota]\n[[ota.group]]\nname = "tail"\n',
+                                  '[conveyor.group]\nname = "ntail"\n', 'conveyor = 1\n'])
+def test_cell_without_groups(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(design.SizesError, match=re.escape(f"{path}: no [[conveyor.group]] entries")):
+        design.load(path, "conveyor")
+
+
 # BAD GROUPS
 @pytest.mark.parametrize("count", [0, 1.5, "2", True])
 def test_bad_finger_count(sizes, tmp_path, count):
@@ -92,6 +102,12 @@ def test_bad_kind(sizes, tmp_path, kind):
         design.load(_write(tmp_path, sizes), "conveyor")
 
 
+def test_group_without_a_kind(sizes, tmp_path):
+    del _group(sizes, "nfet")["kind"]
+    with pytest.raises(design.SizesError, match="kind must be one of nfet, pfet, res, cap, not None"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
 @pytest.mark.parametrize("kind, key", [("nfet", "w"), ("nfet", "l"), ("pfet", "w"), ("pfet", "l"), ("res", "l")])
 def test_size_below_least(sizes, tmp_path, kind, key):
     group = _group(sizes, kind)
@@ -105,6 +121,46 @@ def test_size_below_least(sizes, tmp_path, kind, key):
 def test_resistor_width_is_the_models(sizes, tmp_path, w):
     _group(sizes, "res")["w"] = w
     with pytest.raises(design.SizesError, match=f"res_xhigh_po_0p35 is drawn 0.35 um wide only, so w must be 0.35, not {w}"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("value", [0, -4.0, True, "4", None])
+def test_size_that_is_not_a_positive_number(sizes, tmp_path, key, value):
+    group = _group(sizes, "nfet")
+    if value is None:
+        del group[key]
+    else:
+        group[key] = value
+    with pytest.raises(design.SizesError, match=re.escape(f"group {group['name']}: {key} must be a positive number, not {value!r}")):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("name", ["n tail", "ntail-2", "2ntail", "", 7])
+def test_group_name_that_is_not_a_plain_word(sizes, tmp_path, name):
+    _group(sizes, "nfet")["name"] = name
+    with pytest.raises(design.SizesError, match="name must be a plain word"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("rail", [None, 0, ["VSS"]])
+def test_rail_that_is_not_a_net_name(sizes, tmp_path, rail):
+    group = _group(sizes, "nfet")
+    if rail is None:
+        del group["rail"]
+    else:
+        group["rail"] = rail
+    with pytest.raises(design.SizesError, match=f"group {group['name']}: rail names the net that dummies and the body are tied to"):
+        design.load(_write(tmp_path, sizes), "conveyor")
+
+
+@pytest.mark.parametrize("members", [None, {}, "MT", ["MT"]])
+def test_group_without_members(sizes, tmp_path, members):
+    spare = dict(_group(sizes, "nfet"), name="spare", members=members)
+    if members is None:
+        del spare["members"]
+    sizes["conveyor"]["group"].append(spare)
+    with pytest.raises(design.SizesError, match="group spare: members maps each device to its unit fingers"):
         design.load(_write(tmp_path, sizes), "conveyor")
 
 
@@ -144,3 +200,10 @@ def test_two_groups_of_one_name(sizes, tmp_path):
     sizes["conveyor"]["group"].append(dict(first, members={device: first["members"].pop(device)}))
     with pytest.raises(design.SizesError, match="has two groups of one name"):
         design.load(_write(tmp_path, sizes), "conveyor")
+
+
+def test_device_of_no_group_is_refused():
+    cell = design.load(SIZES, "conveyor")
+    assert cell.group_of("MT").members["MT"] >= 1
+    with pytest.raises(design.SizesError, match="conveyor: device MNONE has no size"):
+        cell.group_of("MNONE")

@@ -4,14 +4,19 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.sparse.csgraph import connected_components
 
 from filmek import circuits, cli, design, netlist, report, tile
+from filmek.kit import KINDS
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/memcap/sizes.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+CELLS = ("conveyor", "ota")
+SNAP = tile.GRID + 1e-9  # a row's centre and its tracks are each snapped to the grid
 
 
 def _group(members, kind="nfet"):
@@ -26,6 +31,16 @@ def sizes():
 @pytest.fixture(scope="module")
 def script(sizes):
     return tile.script(sizes)
+
+
+@pytest.fixture(scope="module")
+def layouts():
+    return {cell: tile.plan(design.load(SIZES, cell)) for cell in CELLS}
+
+
+@pytest.fixture(scope="module")
+def scripts():
+    return {cell: tile.script(design.load(SIZES, cell)) for cell in CELLS}
 
 
 def _rows(script):
@@ -113,6 +128,169 @@ def test_tcl_labels_every_port(sizes, script):
         assert re.search(rf"^label {port} c m[12]\nport make {index}$", script, re.MULTILINE)
 
 
+def test_units_are_numbered_left_to_right(sizes, script):
+    rows = _rows(script)
+    for group in sizes.groups:
+        placed = re.findall(r"^identify X(\w+)_(\d+)$", rows[group.name.upper()], re.MULTILINE)
+        for device, count in group.members.items():
+            assert [int(index) for name, index in placed if name == device] == list(range(1, count + 1))
+
+
+def test_each_row_is_drawn_with_its_own_unit(sizes, script):
+    made = {name: (model, float(w), float(l)) for name, model, w, l in
+            re.findall(r"^set (\w+) \[magic::gencell_makecell sky130::(\S+) w (\S+) l (\S+) ", script, re.MULTILINE)}
+    rows = _rows(script)
+    for group in sizes.groups:
+        used = set(re.findall(r"^getcell \$(\w+) ", rows[group.name.upper()], re.MULTILINE))
+        assert [made[name] for name in used] == [(KINDS[group.kind].model, group.w, group.l)]
+
+
+# PLACEMENT
+@pytest.mark.parametrize("cell", CELLS)
+def test_pfet_rows_lie_above_nfet_rows_and_the_resistor_below(layouts, cell):
+    heights = {}
+    for row in layouts[cell].rows:
+        heights.setdefault(row.group.kind, []).append(row.y)
+    assert min(heights["pfet"]) > max(heights["nfet"])
+    assert min(heights["nfet"]) > max(heights.get("res", [-1.0]))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rows_are_packed_at_the_well_and_channel_spacing(layouts, cell):
+    rows = layouts[cell].rows
+    for upper, lower in zip(rows, rows[1:]):
+        rings = (upper.y - upper.unit.half_height) - (lower.y + lower.unit.half_height)
+        tracks = min(y for (side, _), y in upper.tracks.items() if side == "down") - \
+            max(y for (side, _), y in lower.tracks.items() if side == "up")
+        assert rings >= tile.ROW_GAP - SNAP and tracks >= tile.CHANNEL_GAP - SNAP
+        assert min(rings - tile.ROW_GAP, tracks - tile.CHANNEL_GAP) <= SNAP, f"{upper.group.name} over {lower.group.name}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lowest_track_stands_one_edge_and_overhang_above_the_origin(layouts, cell):
+    lowest = min(y for _, y, _, _ in layouts[cell].tracks)
+    assert lowest == pytest.approx(tile.EDGE + tile.OVERHANG, abs=SNAP)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_first_spine_lane_is_half_a_pitch_right_of_the_origin(layouts, cell):
+    layout = layouts[cell]
+    assert min(left for _, _, left, _ in layout.tracks) >= 0
+    assert min(layout.lanes.values()) == pytest.approx(tile.PITCH / 2, abs=SNAP)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_channel_tracks_step_out_from_the_ring(layouts, cell):
+    for row in layouts[cell].rows:
+        for side, sign in (("down", -1), ("up", 1)):
+            heights = sorted((y for (where, _), y in row.tracks.items() if where == side), key=lambda y: sign * y)
+            assert len(heights) == len(row.nets(side))
+            ring = row.y + sign * row.unit.half_height
+            steps = [ring + sign * (tile.CLEAR + index * tile.PITCH) for index in range(len(heights))]
+            assert heights == pytest.approx(steps, abs=SNAP)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_spines_keep_a_pitch_apart_and_clear_of_the_rings(layouts, cell):
+    layout = layouts[cell]
+    lanes = {}
+    for net, x, bottom, top in layout.spines:
+        lanes.setdefault(x, []).append((bottom, top))
+        heights = [y for name, y, _, _ in layout.tracks if name == net]
+        assert len(heights) > 1
+        assert (bottom, top) == pytest.approx((min(heights) - tile.OVERHANG, max(heights) + tile.OVERHANG), abs=SNAP)
+        assert all(left <= x - tile.OVERHANG + SNAP for name, _, left, _ in layout.tracks if name == net)
+    assert any(len(spans) > 1 for spans in lanes.values())
+    for spans in lanes.values():
+        spans.sort()
+        assert all(later[0] - earlier[1] >= tile.PITCH - SNAP for earlier, later in zip(spans, spans[1:]))
+    assert layout.x0 - max(lanes) >= tile.EDGE
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_stubs_reach_past_their_vias_on_their_own_tracks(layouts, cell):
+    layout = layouts[cell]
+    tracks = {}
+    for net, y, left, right in layout.tracks:
+        tracks.setdefault((net, y), []).append((left, right))
+    for net, x, start, end, via in layout.stubs:
+        assert min(start, end) < via < max(start, end)
+        assert abs(end - via) == pytest.approx(tile.OVERHANG, abs=SNAP)
+        assert any(left + tile.OVERHANG - SNAP <= x <= right - tile.OVERHANG + SNAP for left, right in tracks[(net, via)])
+
+
+def _agree(found, expected):
+    """Whether two lists of (net, x, y) hold the same points of each net, to within the snap."""
+    if sorted(net for net, _, _ in found) != sorted(net for net, _, _ in expected):
+        return False
+    for net in {net for net, _, _ in found}:
+        ours = np.array([(x, y) for name, x, y in found if name == net])
+        theirs = np.array([(x, y) for name, x, y in expected if name == net])
+        close = np.all(np.abs(ours[:, None] - theirs[None, :]) <= SNAP, axis=2)
+        if not (close.any(axis=0).all() and close.any(axis=1).all()):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_stubs_leave_from_the_terminals_of_the_placed_units(layouts, scripts, cell):
+    """Every stub starts at a terminal of a unit where the Tcl places it, or at an end of a row's ring on its rail."""
+    placed = {name: (float(x), float(y)) for x, y, name in
+              re.findall(r"^getcell \S+ child 0 0 parent (\S+)um (\S+)um\nidentify (\S+)$", scripts[cell], re.MULTILINE)}
+    layout = layouts[cell]
+    expected = []
+    for row in layout.rows:
+        for name, nets in row.slots:
+            x, y = placed[name]
+            expected += [(nets[terminal], x + dx, y + dy) for terminal, (dx, dy) in [*row.unit.up.items(), *row.unit.down.items()]]
+        ends = (layout.x0, layout.x0 + 2 * row.unit.half_width * len(row.slots))
+        expected += [(row.group.rail, x, row.y) for x in ends]
+    assert _agree([(net, x, start) for net, x, start, _, _ in layout.stubs], expected)
+
+
+# WIRING
+def _shapes(script):
+    """(layer, left, bottom, right, top) of every painted box, and (net, layer, box) of every label."""
+    painted, labels = [], []
+    for *box, action in re.findall(r"^box values (\S+)um (\S+)um (\S+)um (\S+)um\n(.*)$", script, re.MULTILINE):
+        box = tuple(float(value) for value in box)
+        if action.startswith("paint "):
+            painted.append((action.split()[1], *box))
+        elif action.startswith("label "):
+            _, net, _, layer = action.split()
+            labels.append((net, layer, box))
+    return painted, labels
+
+
+def _nodes(painted):
+    """Node number of every painted box, with boxes that touch on one metal joined and via1 on both metals."""
+    layers = np.array([layer for layer, *_ in painted])
+    boxes = np.array([box for _, *box in painted])
+    touch = np.ones((len(boxes), len(boxes)), dtype=bool)
+    for low, high in ((0, 2), (1, 3)):
+        touch &= (boxes[:, None, low] <= boxes[None, :, high]) & (boxes[None, :, low] <= boxes[:, None, high])
+    one, two = np.isin(layers, ["m1", "via1"]), np.isin(layers, ["m2", "via1"])
+    touch &= (one[:, None] & one[None, :]) | (two[:, None] & two[None, :])
+    return connected_components(touch, directed=False)[1]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_wiring_joins_each_net_into_one_labelled_node(layouts, scripts, cell):
+    painted, labels = _shapes(scripts[cell])
+    nodes = _nodes(painted)
+    named = {}
+    for net, layer, (left, bottom, right, top) in labels:
+        under = [index for index, (shape, *box) in enumerate(painted) if shape in (layer, "via1")
+                 and box[0] <= left and box[1] <= bottom and right <= box[2] and top <= box[3]]
+        assert under, f"label {net} lies off its {layer}"
+        named[net] = {nodes[index] for index in under}
+    assert sorted(named) == sorted({net for net, *_ in layouts[cell].tracks})
+    assert all(len(found) == 1 for found in named.values())
+    owners = {node: net for net, found in named.items() for node in found}
+    assert len(owners) == len(named), "two nets share one node"
+    assert set(nodes) == set(owners), "wiring that reaches no label"
+
+
 # BAD INPUT
 def test_tile_refuses_missing_sizes(tmp_path, capsys):
     assert cli.main(["--sizes", str(tmp_path / "absent.toml"), "tile", "--out", str(tmp_path / "build")]) == 2
@@ -131,6 +309,21 @@ def test_body_off_the_rail_is_refused(sizes):
     wrong = design.CellSizes(sizes.name, [design.Group(group.name, group.kind, group.w, group.l, "VDD", group.members)])
     with pytest.raises(design.SizesError, match=f"group {group.name}: .* ring is on the rail VDD"):
         tile.rows(wrong)
+
+
+# A source follower whose body is tied to its source, in one row with a sink on the rail
+FOLLOWER = circuits.Circuit("follower", ("in", "bias", "out", "VDD", "VSS"), circuits._devices("""
+MF  nfet VDD in   out out
+MS  nfet out bias VSS VSS
+"""))
+
+
+@pytest.mark.parametrize("members", [{"MS": 2, "MF": 2}, {"MF": 2, "MS": 2}])
+def test_body_off_the_rail_anywhere_in_the_row_is_refused(monkeypatch, members):
+    monkeypatch.setitem(circuits.CIRCUITS, "follower", FOLLOWER)
+    sizes = design.CellSizes("follower", [design.Group("mixed", "nfet", 4.0, 1.0, "VSS", members)])
+    with pytest.raises(design.SizesError, match="group mixed: MF_1 has its b on out, but the row's guard ring is on the rail VSS"):
+        tile.rows(sizes)
 
 
 def _one_nfet_group(sizes, **change):
