@@ -473,8 +473,9 @@ def groups(targets, tables, choice):
     pair = _even(float(k) * middle / 2 / (UNIT * weak_limit(tables, targets, lengths["pair"], PAIR_DRAIN, PAIR_SOURCE)))
     output = m * MIRROR_INPUT
     turn = _even(output / 2)
-    if max(tail, pair, output) > MOST_UNITS:
-        raise SizeError(f"budget area: group tail: {max(tail, pair, output)} units of one device, against at most {MOST_UNITS}")
+    for name, count in (("tail", tail), ("pair", pair), ("pmirror", output)):
+        if count > MOST_UNITS:
+            raise SizeError(f"budget area: group {name}: {count} units of one device, against at most {MOST_UNITS}")
 
     def group(name, kind, members, rail):
         return Group(name, kind, UNIT, lengths[name], rail, members)

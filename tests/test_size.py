@@ -48,15 +48,17 @@ def result(targets, tables, fitted):
 
 
 # SYNTHETIC PREDICTIONS
-def step(gm, tail=20e-6, supply=100e-6):
-    return Step(0.8, tail, gm, 20.0, {"p": 10.0, "n": 10.0}, supply, 0.0, 0.3, {})
+def step(gm, tail=20e-6, supply=100e-6, offset=0.0, pair_gmid=20.0):
+    return Step(0.8, tail, gm, pair_gmid, {"p": 10.0, "n": 10.0}, supply, offset, 0.3, {})
 
 
-def prediction(point=TT, ratio=3.6, capacity=30e-6, supply=100e-6, errors=None):
-    """Five steps whose G rises by ratio, m = 2 and the given capacity and supply."""
-    low = 200e-6
+def prediction(point=TT, ratio=3.6, capacity=30e-6, supply=100e-6, errors=None, middle=20e-6, low=200e-6, systematic=0.0,
+               pair_gmid=20.0):
+    """Five steps whose G rises by ratio from low, m = 2, the given capacity and supply, and the middle step's
+    tail current, systematic input offset (V) and pair gm/ID."""
     gms = [low * ratio ** (index / 4) for index in range(5)]
-    steps = [step(gm, capacity / 2 if index == 0 else 20e-6) for index, gm in enumerate(gms)]
+    steps = [step(gm, capacity / 2 if index == 0 else middle if index == 2 else 20e-6, offset=systematic * gm if index == 2 else 0.0,
+                  pair_gmid=pair_gmid if index == 2 else 20.0) for index, gm in enumerate(gms)]
     found = {group: 0.01 for group in ("tail", "pmirror", "nmirror", "pbias", "nbias")}
     found.update(errors or {})
     return Prediction(point, (0.74, 0.77, 0.81), steps, supply, found, 2.0)
@@ -126,6 +128,13 @@ def test_mirror_errors_are_reported_first(targets):
     assert [miss.budget for miss in misses] == ["mirror_error", "gm_ratio"]
 
 
+@pytest.mark.parametrize("group", ["tail", "pmirror", "nmirror", "pbias", "nbias"])
+def test_copy_error_of_every_group_is_judged(targets, group):
+    misses = size.judge(targets, [prediction(SS, errors={group: -0.0501})])
+    assert [(miss.budget, miss.group, miss.point) for miss in misses] == [("mirror_error", group, SS)]
+    assert "-5.01%" in str(misses[0])
+
+
 # THE SIZER ON THE SMALL TABLE
 def test_sizer_meets_every_budget(targets, tables, result):
     assert size.judge(targets, result.predictions) == []
@@ -171,6 +180,12 @@ def test_offset_needs_the_typical_point(targets, result, fitted):
         size.judge_offset(targets, result.sizes, fitted, others)
 
 
+def test_window_sigma_needs_the_typical_point(targets, tables, result, fitted):
+    others = [dataclasses.replace(one, point=SS) for one in result.predictions]
+    with pytest.raises(SizeError, match="window's mismatch is predicted at tt, 3.3 V, 27 C"):
+        size.window_sigma(result.sizes, tables, fitted, targets, others)
+
+
 def test_offset_sigma_against_a_hand_sum(result, fitted):
     """The pair alone, by Pelgrom, is a lower bound; all ten devices with the same coefficients are an upper one."""
     middle = next(one for one in result.predictions if one.point == TT).middle
@@ -180,6 +195,89 @@ def test_offset_sigma_against_a_hand_sum(result, fitted):
                         + fitted.sigma_beta("nfet", w, pair.l) ** 2) ** 0.5 / middle.pair_gmid
     sigma = size.offset_sigma(result.sizes, fitted, middle)
     assert alone < sigma < 4 * alone
+
+
+class Flat:
+    """Pelgrom mismatch with one coefficient for each kind, mV um for VT and % um for beta."""
+
+    def __init__(self, vt, beta):
+        self.vt, self.beta = vt, beta
+
+    def sigma_vt(self, kind, w, l):
+        return 1e-3 * self.vt[kind] / math.sqrt(w * l)
+
+    def sigma_beta(self, kind, w, l):
+        return 1e-2 * self.beta[kind] / math.sqrt(w * l)
+
+
+OFFSET_SIZES = design.CellSizes("ota", [
+    design.Group("pair", "nfet", 4.0, 1.0, "VSS", {"M1": 4, "M2": 4}),
+    design.Group("pmirror", "pfet", 4.0, 2.0, "VDD", {"MPA": 2, "MPAO": 4, "MPB": 2, "MPBO": 4}),
+    design.Group("nmirror", "nfet", 4.0, 1.0, "VSS", {"MNC": 2, "MNCO": 2}),
+], source="test")
+
+
+@pytest.mark.parametrize("vt, beta, expected", [
+    ({"nfet": 8.0, "pfet": 12.0}, {"nfet": 0.0, "pfet": 0.0}, 3.9686e-3),
+    ({"nfet": 0.0, "pfet": 0.0}, {"nfet": 0.4, "pfet": 0.8}, 0.21213e-3),
+])
+def test_offset_sigma_sums_the_ten_devices(vt, beta, expected):
+    """Pair gm/ID 20, PMOS mirrors 10 and NMOS mirror 5 /V: VT terms of 3.2e-3, 2.7e-3 and 0.4e-3 under the root,
+    or beta terms of 2e-6, 12e-6 and 4e-6, each over the pair's gm/ID."""
+    middle = Step(0.8, 20e-6, 1e-4, 20.0, {"p": 10.0, "n": 5.0}, 100e-6, 0.0, 0.3, {})
+    assert size.offset_sigma(OFFSET_SIZES, Flat(vt, beta), middle) == pytest.approx(expected, rel=1e-4)
+
+
+PELGROM = Flat({"nfet": 8.0, "pfet": 12.0}, {"nfet": 0.0, "pfet": 0.0})
+SIGMA = 4.3301e-3  # V, of the synthetic middle step: VT terms of 3.2e-3, 2.7e-3 and 1.6e-3 under the root, over 20
+
+
+def offsets(*systematic, gmids=(20.0, 20.0, 20.0)):
+    """Predictions at TT, SS and FF with the given systematic input offsets (V) and pair gm/ID."""
+    return [prediction(point, systematic=value, pair_gmid=gmid) for point, value, gmid in zip((TT, SS, FF), systematic, gmids)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_sigma_is_taken_at_the_typical_point(targets, order):
+    chosen = offsets(0.5e-3, -1.0e-3, 1.0e-3, gmids=(20.0, 10.0, 15.0))[::order]
+    assert size.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)[0] == pytest.approx(SIGMA, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_systematic_offset_keeps_its_sign_and_point(targets, order):
+    chosen = offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order]
+    sigma, systematic, where, miss = size.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)
+    assert systematic == pytest.approx(-3.25e-3) and where == SS and miss is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_refusal_names_the_point_of_the_larger_part(targets, order):
+    """sigma is predicted at the typical point, the systematic offset at its own worst point."""
+    planned = dataclasses.replace(targets, offset="size", offset_sigma=1e-3)
+    miss = size.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -5.0e-3, 2.0e-3)[::order])[3]
+    assert miss.point == SS and miss.budget == "offset" and miss.group == "pair"
+    assert str(miss) == ("budget offset: group pair: sigma(v_os) 4.330 mV, systematic -5.000 mV at ss, 3 V, 125 C, "
+                         "against at most 1 mV each")
+    miss = size.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order])[3]
+    assert miss.point == TT and "systematic -3.250 mV" in str(miss)
+
+
+@pytest.mark.parametrize("limit, missed", [(4.999e-3, True), (5.001e-3, False)])
+def test_negative_systematic_offset_just_past_the_plan_fails(targets, limit, missed):
+    planned = dataclasses.replace(targets, offset="size", offset_sigma=limit)
+    miss = size.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -5.0e-3, 2.0e-3))[3]
+    assert (miss is not None) == missed
+
+
+@pytest.mark.parametrize("scale, missed", [(0.999, True), (1.001, False)])
+def test_offset_plan_from_the_targets_file_just_past_the_figure(tmp_path, result, fitted, scale, missed):
+    """offset_mv is in mV; the sizer's own design passes a plan just above its larger figure and fails one just below."""
+    sigma, systematic, _, _ = size.judge_offset(size.load_targets(TARGETS), result.sizes, fitted, result.predictions)
+    figure = 1e3 * max(sigma, abs(systematic))
+    text = edited('offset = "null"', 'offset = "size"').replace("offset_mv = 1.0", f"offset_mv = {scale * figure:.6f}")
+    planned = size.load_targets(write(tmp_path, text))
+    miss = size.judge_offset(planned, result.sizes, fitted, result.predictions)[3]
+    assert (miss is not None) == missed
 
 
 # WINDOW OVER MISMATCH
@@ -226,6 +324,18 @@ def test_window_out_of_reach_stops_the_sizer(targets, tables, fitted):
         size.size(tight, tables, fitted)
 
 
+def test_window_sigma_sums_the_four_edge_devices(targets, tables, result):
+    """With beta mismatch alone, gm/ID drops out and the edge replicas and their sources add by area."""
+    flat = Flat({"nfet": 0.0, "pfet": 0.0}, {"nfet": 0.4, "pfet": 0.8})
+    one = next(one for one in result.predictions if one.point == TT)
+    spread = size.Model(result.sizes, tables, TT, targets.ibias).window_sigma(flat, one.edges)
+    groups = {group.name: group for group in result.sizes.groups}
+    total = sum((1e-2 * flat.beta[groups[name].kind]) ** 2 / (groups[name].w * groups[name].members[device] * groups[name].l)
+                for name, device in (("tail", "MRL"), ("tail", "MRH"), ("pbias", "MPL"), ("pbias", "MPH")))
+    assert spread == pytest.approx(math.sqrt(total), rel=1e-9)
+    assert 1e-3 < spread < 3e-3
+
+
 # THE PREDICTION AGAINST NGSPICE
 def test_prediction_against_a_direct_ngspice_run(tmp_path, kit, result):
     """G at every step and the three replica voltages of the sized OTA, tt, 27 C, 3.3 V, within 5% and 5 mV."""
@@ -239,6 +349,190 @@ def test_prediction_against_a_direct_ngspice_run(tmp_path, kit, result):
     assert len(simulated) == size.STEPS
     for index, (gm, predicted) in enumerate(zip(simulated, one.steps)):
         assert gm == pytest.approx(1e6 * predicted.gm, rel=0.05), f"step {index}"
+
+
+# COPY ERRORS
+class Skewed(size.Model):
+    """The model with the current of chosen devices scaled, as by a beta mismatch."""
+
+    skew = {}
+
+    def _id(self, table, group, device, *bias):
+        return self.skew.get(device, 1.0) * super()._id(table, group, device, *bias)
+
+    def _small(self, table, group, device, *bias):
+        return {quantity: self.skew.get(device, 1.0) * value for quantity, value in super()._small(table, group, device, *bias).items()}
+
+
+def skewed(result, tables, targets, skew):
+    model = Skewed(result.sizes, tables, TT, targets.ibias)
+    model.skew = skew
+    return model
+
+
+@pytest.mark.parametrize("skew", [{"MPL": 1.06, "MPH": 0.8}, {"MPL": 0.8, "MPH": 1.06}])
+def test_bias_copy_error_is_the_largest_in_magnitude(targets, tables, result, skew):
+    errors = skewed(result, tables, targets, skew).bias()[3]
+    assert errors["pbias"] < -0.15
+
+
+@pytest.mark.parametrize("device, sign", [("MPAO", 1), ("MNCO", -1)])
+def test_systematic_offset_follows_the_stronger_output(targets, tables, result, device, sign):
+    """A stronger output PMOS pushes current into z at rest, a stronger output NMOS pulls it out."""
+    plain = skewed(result, tables, targets, {})
+    middle = plain.bias()[0][1]
+    base = plain.state(middle, None).offset
+    found = skewed(result, tables, targets, {device: 1.05}).state(middle, None)
+    assert sign * (found.offset - base) > 0.03 * found.tail * result.m / 2
+
+
+def test_supply_is_drawn_at_the_upper_edge(targets, tables, result):
+    """Each step draws the tail and both output copies, (1 + m) times the tail within the copy errors, and the
+    prediction adds the bias branches to the upper edge's."""
+    model = size.Model(result.sizes, tables, TT, targets.ibias)
+    one = model.predict()
+    for index, step in enumerate(one.steps):
+        assert step.supply == pytest.approx(step.tail * (1 + result.m), rel=0.05), f"step {index}"
+    assert one.supply == pytest.approx(one.steps[-1].supply + model.bias()[2], rel=1e-9)
+
+
+@pytest.mark.parametrize("skew", [{"MPAO": 0.8, "MPBO": 1.06}, {"MPAO": 1.06, "MPBO": 0.8}])
+def test_mirror_copy_error_is_the_largest_in_magnitude(targets, tables, result, skew):
+    model = skewed(result, tables, targets, skew)
+    edges = model.bias()[0]
+    assert model.state(edges[1], None).errors["pmirror"] < -0.15
+
+
+def test_prediction_keeps_the_largest_step_error_with_its_sign(targets, tables, result):
+    one = skewed(result, tables, targets, {"MT": 0.8, "MPAO": 0.8, "MNCO": 0.8}).predict()
+    for group in ("tail", "pmirror", "nmirror"):
+        assert one.errors[group] < -0.15, group
+        assert one.errors[group] == max((step.errors[group] for step in one.steps if group in step.errors), key=abs)
+    misses = size.judge(targets, [one])
+    assert [(miss.group, miss.value[0]) for miss in misses if miss.budget == "mirror_error"] == \
+           [("tail", "-"), ("pmirror", "-"), ("nmirror", "-")]
+
+
+def test_mirror_error_out_of_reach_stops_the_sizer(targets, tables, fitted):
+    exact = dataclasses.replace(targets, mirror_error=1e-4)
+    with pytest.raises(SizeError, match=r"budget mirror_error: group \w+: .* against 0\.01%; no candidate length is left"):
+        size.size(exact, tables, fitted)
+
+
+# GROUPS
+def members(sizes):
+    return {group.name: dict(group.members) for group in sizes.groups}
+
+
+def first_choice(targets, **fields):
+    return size.Choice(**{"lengths": {group: 0 for group in size.GROUPS}, **fields})
+
+
+@pytest.mark.parametrize("tail, pair", [(4.0, 1.0), (1.0, 4.0)])
+def test_tail_and_pair_are_held_to_their_own_weak_limits(targets, tables, tail, pair):
+    """The replica unit current is 85 to 100% of the tail's limit over k, and the pair is the fewest even units
+    within its own limit at the upper edge."""
+    lengths = dict(targets.lengths, tail=(tail,), pair=(pair,))
+    planned = dataclasses.replace(targets, lengths=lengths)
+    sizes = size.groups(planned, tables, first_choice(planned))
+    found = members(sizes)
+    k = float(planned.windows[0])
+    limit = size.weak_limit(tables, planned, tail, size.TAIL_DRAIN, 0.0) * size.UNIT / k
+    unit = planned.ibias * found["nbias"]["MNS"] / (found["nbias"]["MNI"] * found["pbias"]["MPD"])
+    assert size.BIAS_FLOOR * limit <= unit <= limit
+    density = size.weak_limit(tables, planned, pair, size.PAIR_DRAIN, size.PAIR_SOURCE) * size.UNIT
+    upper = k * found["tail"]["MT"] * unit / 2
+    assert found["pair"]["M1"] * density >= upper > (found["pair"]["M1"] - 2) * density
+
+
+@pytest.mark.parametrize("window, scale, expected", [
+    (Fraction(2), 1, (2, 1)),
+    (Fraction(9, 4), 2, (18, 8)),
+    (Fraction(5, 2), 2, (10, 4)),
+    (Fraction(3), 3, (18, 6)),
+])
+def test_edge_replicas_and_sources_carry_the_window(targets, tables, window, scale, expected):
+    """For k = p/q the lower replica and upper source carry p units and the others q, doubled when both are odd,
+    times the replica scale; the middle replica and its source carry 2 units times the scale."""
+    planned = dataclasses.replace(targets, windows=(window,), replica_scales=(scale,))
+    found = members(size.groups(planned, tables, first_choice(planned)))
+    p, q = expected
+    assert (found["tail"]["MRL"], found["tail"]["MRH"], found["pbias"]["MPH"], found["pbias"]["MPL"]) == (p, q, p, q)
+    assert found["tail"]["MRM"] == found["pbias"]["MPM"] == 2 * scale
+    assert Fraction(p, q) == window
+
+
+@pytest.mark.parametrize("ratios, lengths, extra, group, device, count", [
+    ((2,), {}, 352, "tail", "MT", 400),
+    ((200,), {}, 0, "pmirror", "MPAO", 400),
+    ((2,), {"pair": (4.0,)}, 78, "pair", "M1", 398),
+])
+def test_group_within_most_units_is_drawn(targets, tables, ratios, lengths, extra, group, device, count):
+    planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
+    assert members(size.groups(planned, tables, first_choice(planned, extra=extra)))[group][device] == count
+
+
+@pytest.mark.parametrize("ratios, lengths, extra, count", [
+    ((2,), {}, 354, 402),
+    ((201,), {}, 0, 402),
+    ((2,), {"pair": (4.0,)}, 80, 404),
+])
+def test_group_past_most_units_is_refused(targets, tables, ratios, lengths, extra, count):
+    """Past 400 units in the tail, the output mirror or the pair."""
+    planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
+    with pytest.raises(SizeError, match=rf"budget area: group \w+: {count} units of one device, against at most 400"):
+        size.groups(planned, tables, first_choice(planned, extra=extra))
+
+
+@pytest.mark.parametrize("ratios, lengths, extra, group", [
+    ((201,), {}, 0, "pmirror"),
+    ((2,), {"pair": (4.0,)}, 80, "pair"),
+])
+def test_area_refusal_names_the_group_past_the_limit(targets, tables, ratios, lengths, extra, group):
+    planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
+    with pytest.raises(SizeError, match=rf"budget area: group {group}: "):
+        size.groups(planned, tables, first_choice(planned, extra=extra))
+
+
+@pytest.mark.parametrize("ibias", [1e-3, 1.95e-6])
+def test_bias_current_that_ibias_cannot_give_is_refused(targets, tables, ibias):
+    """From 1.95 uA the nearest unit currents are 40% and 50% of IBIAS over 2, 83 and 104% of the tail's 0.47 uA limit."""
+    starved = dataclasses.replace(targets, ibias=ibias)
+    with pytest.raises(SizeError, match=r"budget weak_inversion: group pbias: .* cannot be divided from IBIAS"):
+        size.groups(starved, tables, first_choice(starved))
+
+
+class Scaled:
+    """A table whose weak-inversion edge carries factor times the current."""
+
+    def __init__(self, table, factor):
+        self.table, self.factor, self.width = table, factor, table.width
+
+    def at_density(self, *bias):
+        return self.table.at_density(*bias)
+
+    def at_gmid(self, *bias):
+        found = self.table.at_gmid(*bias)
+        return {**found, "id": self.factor * found["id"]}
+
+
+class Corners:
+    """The tt table, scaled at every other corner."""
+
+    def __init__(self, tables, factor):
+        self.tables, self.factor = tables, factor
+
+    def table(self, device, corner, temperature):
+        table = self.tables.table(device, "tt", 27.0)
+        return table if corner == "tt" else Scaled(table, self.factor)
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss"), ("ss", "tt")])
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_weak_limit_is_the_least_over_the_tables(targets, tables, corners, factor):
+    alone = size.weak_limit(tables, targets, 1.0, size.TAIL_DRAIN, 0.0)
+    found = size.weak_limit(Corners(tables, factor), dataclasses.replace(targets, corners=corners), 1.0, size.TAIL_DRAIN, 0.0)
+    assert found == pytest.approx(min(1.0, factor) * alone)
 
 
 # OUTPUT
@@ -261,8 +555,8 @@ def test_sizes_text_reads_back_as_the_same_groups(tmp_path, targets, result):
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     back = design.load(path, "ota")
-    assert [(group.name, group.kind, group.l, dict(group.members)) for group in back.groups] == \
-           [(group.name, group.kind, group.l, dict(group.members)) for group in result.sizes.groups]
+    assert [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in back.groups] == \
+           [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in result.sizes.groups]
     found = tomllib.loads(text)["ota"]["predicted"]
     assert found["gm_ratio_least"] == pytest.approx(min(one.ratio for one in result.predictions), rel=1e-3)
     assert found["k"] == "2" and found["m"] == 2
@@ -274,6 +568,45 @@ def test_slope_per_temperature_is_the_log_ratio_over_the_window(targets, result)
     assert 14.0 < found[0] <= found[1] < 20.0
     slope = math.log(one.ratio) / (one.edges[2] - one.edges[0])
     assert found[0] <= round(slope, 1) <= found[1]
+
+
+SS27 = Point("ss", 3.0, 27.0)
+FF27 = Point("ff", 3.6, 27.0)
+SF = Point("sf", 3.6, 125.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_written_figures_are_the_worst_of_the_points(targets, result, order):
+    chosen = [prediction(TT, ratio=3.6, capacity=30e-6, supply=100e-6, middle=20e-6, low=200e-6),
+              prediction(SS27, ratio=3.55, capacity=34e-6, supply=120e-6, middle=18e-6, low=190e-6),
+              prediction(FF27, ratio=3.7, capacity=32e-6, supply=90e-6, middle=22e-6, low=210e-6)][::order]
+    synthetic = dataclasses.replace(result, predictions=chosen, sigma=2.21e-3, systematic=-3.25e-3, systematic_point=SF,
+                                    window_sigma=0.05)
+    found = tomllib.loads(size.sizes_text(targets, synthetic, "tests/cases/targets.toml"))["ota"]["predicted"]
+    assert found["gm_ratio_least"] == 3.55 and found["gm_ratio_at"] == "ss, 3 V, 27 C"
+    assert found["gm_ratio_sigma_pct"] == 5.0
+    assert found["gm_ratio_mc_least"] == 3.056  # 3.55 exp(-3 x 0.05)
+    assert found["capacity_ua_least"] == 30.0 and found["capacity_at"] == "tt, 3.3 V, 27 C"
+    assert found["supply_ua_greatest"] == 120.0 and found["supply_at"] == "ss, 3 V, 27 C"
+    assert found["i_mid_ua"] == [18.0, 22.0]
+    assert found["gm_us_range"] == [190.0, 777.0]
+    assert found["s_per_v"] == {"27": [18.1, 18.7]}  # ln(3.55) and ln(3.7) over 70 mV
+    assert found["offset_sigma_mv"] == 2.21 and found["offset_systematic_mv"] == -3.25
+    assert found["offset_systematic_at"] == "sf, 3.6 V, 125 C" and found["offset_plan"] == "null"
+    assert found["null_range_mv"] == 12.1  # 3.25 + 4 x 2.21
+    assert found["replica_scale"] == result.choice.s(targets)
+    assert "null_range_mv" not in size.figures(dataclasses.replace(targets, offset="size"), synthetic)
+
+
+def test_sizes_text_carries_the_fixed_cells(tmp_path, result):
+    fixed = dataclasses.replace(size.load_targets(ROOT / "designs/memcap/targets.toml"), corners=("tt",), temperatures=(27.0,))
+    path = tmp_path / "sizes.toml"
+    path.write_text(size.sizes_text(fixed, result, "designs/memcap/targets.toml"))
+    back = design.load(path, "conveyor")
+    assert back.note == fixed.fixed["conveyor"]["note"]
+    assert [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in back.groups] == \
+           [(group["name"], group["kind"], group["w"], group["l"], group["rail"], group["members"])
+            for group in fixed.fixed["conveyor"]["group"]]
 
 
 # TARGETS FILE
@@ -293,6 +626,21 @@ def test_design_targets_load():
     found = size.load_targets(ROOT / "designs/memcap/targets.toml")
     assert found.gm_ratio == 3.5 and found.capacity == 2.0 and found.offset == "null"
     assert "conveyor" in found.fixed
+
+
+def test_targets_are_read_in_their_units():
+    found = size.load_targets(TARGETS)
+    assert (found.ibias, found.peak_iz, found.supply) == pytest.approx((10e-6, 10e-6, 150e-6), rel=1e-12)
+    assert found.offset_sigma == pytest.approx(1e-3, rel=1e-12)
+    assert (found.mirror_error, found.null_range, found.weak) == (0.05, 4.0, 0.97)
+    assert budgets(found, [prediction(supply=150.1e-6)]) == ["supply"]
+
+
+def test_candidates_are_tried_least_first(tmp_path):
+    text = edited('windows = ["2", "9/4", "5/2"]', 'windows = ["5/2", "2", "9/4"]').replace("ratios = [2, 3, 4]", "ratios = [4, 2, 3]")
+    found = size.load_targets(write(tmp_path, text.replace("tail = [1.0, 4.0]", "tail = [4.0, 1.0]")))
+    assert found.windows == (Fraction(2), Fraction(9, 4), Fraction(5, 2)) and found.ratios == (2, 3, 4)
+    assert found.lengths["tail"] == (1.0, 4.0)
 
 
 def test_missing_targets_fail(tmp_path):
