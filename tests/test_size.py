@@ -424,7 +424,7 @@ def members(sizes):
     return {group.name: dict(group.members) for group in sizes.groups}
 
 
-def first_choice(targets, **fields):
+def first_choice(**fields):
     return size.Choice(**{"lengths": {group: 0 for group in size.GROUPS}, **fields})
 
 
@@ -434,7 +434,7 @@ def test_tail_and_pair_are_held_to_their_own_weak_limits(targets, tables, tail, 
     within its own limit at the upper edge."""
     lengths = dict(targets.lengths, tail=(tail,), pair=(pair,))
     planned = dataclasses.replace(targets, lengths=lengths)
-    sizes = size.groups(planned, tables, first_choice(planned))
+    sizes = size.groups(planned, tables, first_choice())
     found = members(sizes)
     k = float(planned.windows[0])
     limit = size.weak_limit(tables, planned, tail, size.TAIL_DRAIN, 0.0) * size.UNIT / k
@@ -455,7 +455,7 @@ def test_edge_replicas_and_sources_carry_the_window(targets, tables, window, sca
     """For k = p/q the lower replica and upper source carry p units and the others q, doubled when both are odd,
     times the replica scale; the middle replica and its source carry 2 units times the scale."""
     planned = dataclasses.replace(targets, windows=(window,), replica_scales=(scale,))
-    found = members(size.groups(planned, tables, first_choice(planned)))
+    found = members(size.groups(planned, tables, first_choice()))
     p, q = expected
     assert (found["tail"]["MRL"], found["tail"]["MRH"], found["pbias"]["MPH"], found["pbias"]["MPL"]) == (p, q, p, q)
     assert found["tail"]["MRM"] == found["pbias"]["MPM"] == 2 * scale
@@ -469,29 +469,19 @@ def test_edge_replicas_and_sources_carry_the_window(targets, tables, window, sca
 ])
 def test_group_within_most_units_is_drawn(targets, tables, ratios, lengths, extra, group, device, count):
     planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
-    assert members(size.groups(planned, tables, first_choice(planned, extra=extra)))[group][device] == count
+    assert members(size.groups(planned, tables, first_choice(extra=extra)))[group][device] == count
 
 
-@pytest.mark.parametrize("ratios, lengths, extra, count", [
-    ((2,), {}, 354, 402),
-    ((201,), {}, 0, 402),
-    ((2,), {"pair": (4.0,)}, 80, 404),
+@pytest.mark.parametrize("ratios, lengths, extra, group, count", [
+    ((2,), {}, 354, "tail", 402),
+    ((201,), {}, 0, "pmirror", 402),
+    ((2,), {"pair": (4.0,)}, 80, "pair", 404),
 ])
-def test_group_past_most_units_is_refused(targets, tables, ratios, lengths, extra, count):
+def test_group_past_most_units_is_refused_by_name(targets, tables, ratios, lengths, extra, group, count):
     """Past 400 units in the tail, the output mirror or the pair."""
     planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
-    with pytest.raises(SizeError, match=rf"budget area: group \w+: {count} units of one device, against at most 400"):
-        size.groups(planned, tables, first_choice(planned, extra=extra))
-
-
-@pytest.mark.parametrize("ratios, lengths, extra, group", [
-    ((201,), {}, 0, "pmirror"),
-    ((2,), {"pair": (4.0,)}, 80, "pair"),
-])
-def test_area_refusal_names_the_group_past_the_limit(targets, tables, ratios, lengths, extra, group):
-    planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
-    with pytest.raises(SizeError, match=rf"budget area: group {group}: "):
-        size.groups(planned, tables, first_choice(planned, extra=extra))
+    with pytest.raises(SizeError, match=rf"budget area: group {group}: {count} units of one device, against at most 400"):
+        size.groups(planned, tables, first_choice(extra=extra))
 
 
 @pytest.mark.parametrize("ibias", [1e-3, 1.95e-6])
@@ -499,7 +489,7 @@ def test_bias_current_that_ibias_cannot_give_is_refused(targets, tables, ibias):
     """From 1.95 uA the nearest unit currents are 40% and 50% of IBIAS over 2, 83 and 104% of the tail's 0.47 uA limit."""
     starved = dataclasses.replace(targets, ibias=ibias)
     with pytest.raises(SizeError, match=r"budget weak_inversion: group pbias: .* cannot be divided from IBIAS"):
-        size.groups(starved, tables, first_choice(starved))
+        size.groups(starved, tables, first_choice())
 
 
 class Scaled:
