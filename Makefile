@@ -25,11 +25,11 @@ test-packages: packages
 TABLES = build/luts/mismatch.toml
 SIZED = build/filmek/sizes.toml
 
-$(TABLES): filmek/luts.py filmek/mismatch.py filmek/spice.py filmek/kit.py | packages
+$(TABLES): filmek/luts.py filmek/passives.py filmek/mismatch.py filmek/spice.py filmek/kit.py | packages
 	$(FILMEK) luts
 	$(FILMEK) mismatch
 
-$(SIZED): $(TABLES) designs/memcap/targets.toml filmek/size.py filmek/design.py | packages
+$(SIZED): $(TABLES) designs/memcap/targets.toml $(wildcard filmek/size/*.py) filmek/design.py filmek/tile.py filmek/circuits.py | packages
 	$(FILMEK) size --out build/filmek
 
 # The lookup tables over devices, corners and temperatures, and the mismatch fit, made afresh.
@@ -37,7 +37,7 @@ luts: packages
 	$(FILMEK) luts
 	$(FILMEK) mismatch
 
-# The OTA sized from the tables, and its predicted transconductance for the tuning bench.
+# The OTA and the conveyor sized from the tables, and the OTA's predicted transconductance for the tuning bench.
 size: $(TABLES)
 	$(FILMEK) size --out build/filmek
 
@@ -69,7 +69,8 @@ cases: packages
 	$(FILMEK) luts --small --corners tt --temperatures 27 --out tests/cases/luts
 	rm -rf tests/cases/luts/run
 
-test: test-packages
+# The conveyor's model tests read the full tables, so they are built first.
+test: test-packages $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
 clean:

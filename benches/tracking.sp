@@ -30,10 +30,13 @@ let idd_ua = -1e6 * i(vdd)
 set fstop = "$&v(fmax)"
 print ioff_na ioffn_na idd_ua
 
-* R_X AT 1 MHZ
+* R_X AND THE LAG OF X BEHIND Z AT 1 MHZ
+* The lag is 2 pi f tau in percent, read from the phase in radians, so that a lead reads negative.
 ac lin 1 1meg 1meg
 let rx_ohm = real((v(z) - v(x)) / i(vix))
-print rx_ohm
+set units = radians
+let lag_pct = -100 * ph(v(x) / v(z))
+print rx_ohm lag_pct
 
 * PEAKING, REFINED TWICE AROUND THE MAXIMUM
 ac dec 20 1k 1g

@@ -28,12 +28,12 @@ XMNW_1 nw ib VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 XMNW_2 nw ib VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 Xnout_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 Xnwn_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMND_1 dn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMND_2 dn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMNN_1 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMNN_2 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMNN_3 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMNN_4 wn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMND_1 nd dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMND_2 nd dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMNN_1 nn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMNN_2 nn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMNN_3 nn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMNN_4 nn dn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 Xnwn_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 Xnref_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 XMNR_1 pcas ib VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
@@ -43,10 +43,14 @@ XMNXC_1 x ncas nx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMNXC_2 x ncas nx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMNWC_1 wp ncas nw VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XMNWC_2 wp ncas nw VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMNDC_1 dn ncas nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMNDC_2 dn ncas nd VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMNNC_1 wn ncas nn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XMNNC_2 wn ncas nn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 Xncas_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-Xnweak_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
-XMNQ_1 ncas ncas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
-Xnweak_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
+Xnweak_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
+XMNQ_1 ncas ncas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
+Xnweak_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 Xpair_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM1_1 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM1_2 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
@@ -99,20 +103,23 @@ XMCC_8 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XMCC_9 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XMCC_10 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XMCC_11 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMCC_12 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMCC_13 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
+XMCC_14 VSS r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 Xccomp_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10
 XRZ_1 a r VSS sky130_fd_pr__res_xhigh_po_0p35 l=3
-Xpout_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPX_1 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPX_2 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPX_3 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPX_4 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPW_1 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPW_2 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPW_3 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPW_4 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPC_1 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPC_2 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-Xpout_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+Xpout_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPX_1 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPX_2 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPX_3 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPX_4 px a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPW_1 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPW_2 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPW_3 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPW_4 pw a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPC_1 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+XMPC_2 pn a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
+Xpout_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
 Xpcas_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPXC_1 x pcas px VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPXC_2 x pcas px VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
@@ -124,18 +131,24 @@ XMPWC_3 wp pcas pw VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPWC_4 wp pcas pw VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPCC_1 dn pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 XMPCC_2 dn pcas pn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+XMPNC_1 wn pcas pp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+XMPNC_2 wn pcas pp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+XMPNC_3 wn pcas pp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+XMPNC_4 wn pcas pp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 Xpcas_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
 Xpbias_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPB_1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPB_2 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPN_1 wn pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPN_2 wn pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPN_3 wn pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XMPN_4 wn pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPN_1 pp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPN_2 pp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPN_3 pp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPN_4 pp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPQ_1 ncas pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPQ_2 ncas pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPQ_3 ncas pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XMPQ_4 ncas pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 Xpbias_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-Xpweak_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
-XMPR_1 pcas pcas VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
-Xpweak_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+Xpweak_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
+XMPR_1 pcas pcas VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
+Xpweak_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 .ends conveyor

@@ -17,6 +17,7 @@ class Circuit:
     name: str
     ports: tuple
     devices: dict
+    fast: tuple = ()  # nets whose wiring the tiler keeps short
 
 
 def _devices(text):
@@ -57,10 +58,13 @@ MNWC  nfet wp   ncas nw   VSS
 MNW   nfet nw   ib   VSS  VSS
 MPC   pfet pn   a    VDD  VDD
 MPCC  pfet dn   pcas pn   VDD
-MND   nfet dn   dn   VSS  VSS
-MNN   nfet wn   dn   VSS  VSS
-MPN   pfet wn   pb   VDD  VDD
-"""))
+MNDC  nfet dn   ncas nd   VSS
+MND   nfet nd   dn   VSS  VSS
+MNN   nfet nn   dn   VSS  VSS
+MNNC  nfet wn   ncas nn   VSS
+MPN   pfet pp   pb   VDD  VDD
+MPNC  pfet wn   pcas pp   VDD
+"""), fast=("a", "x"))
 
 # OTA
 # The tail replicas give the state window's gate voltages: vb0 at the middle current, vbl and vbh at its edges.
@@ -83,6 +87,6 @@ MPB   pfet db   db   VDD  VDD
 MPBO  pfet c    db   VDD  VDD
 MNC   nfet c    c    VSS  VSS
 MNCO  nfet z    c    VSS  VSS
-"""))
+"""), fast=("da", "db", "c", "z"))
 
 CIRCUITS = {circuit.name: circuit for circuit in (CONVEYOR, OTA)}

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, luts, mismatch, netlist, report, size, spice
+from . import design, luts, mismatch, netlist, passives, report, size, spice
 from .kit import KitError, Kit
 
 CELLS = ("conveyor", "ota")
@@ -40,7 +40,7 @@ def main(argv=None):
     fitted = verbs.add_parser("mismatch", help="fit the Pelgrom coefficients from the kit's mismatch sections into build/luts")
     fitted.add_argument("--out", default="build/luts")
     fitted.add_argument("-j", "--jobs", type=int, default=2)
-    sized = verbs.add_parser("size", help="size the OTA from the tables into OUT/sizes.toml and OUT/predicted.csv")
+    sized = verbs.add_parser("size", help="size the OTA and the conveyor from the tables into OUT/sizes.toml and OUT/predicted.csv")
     sized.add_argument("--targets", default=TARGETS)
     sized.add_argument("--tables", default="build/luts")
     sized.add_argument("--out", default="build/filmek")
@@ -51,6 +51,8 @@ def main(argv=None):
             command = "filmek " + " ".join(sys.argv[1:] if argv is None else argv)
             grid = luts.SMALL if args.small else luts.FULL
             luts.build(kit, args.out, args.devices, args.corners, args.temperatures, grid, args.jobs, command)
+            if not args.small:
+                print(passives.build(kit, args.out, args.corners, args.temperatures, args.jobs))
             return 0
         if args.verb == "mismatch":
             print(mismatch.build(kit, args.out, args.jobs))
@@ -59,7 +61,8 @@ def main(argv=None):
             targets = size.load_targets(args.targets)
             tables = luts.Tables(args.tables, kit)
             fitted = mismatch.load(Path(args.tables) / "mismatch.toml")
-            result = size.size(targets, tables, fitted, log=lambda line: print(f"filmek size: {line}", flush=True))
+            resistors = passives.Resistors(Path(args.tables) / passives.FILE)
+            result = size.size(targets, tables, resistors, fitted, log=lambda line: print(f"filmek size: {line}", flush=True))
             for path in size.write(targets, result, args.out, args.targets):
                 print(path)
             return 0
@@ -72,7 +75,8 @@ def main(argv=None):
             else:
                 from . import tile
                 print(tile.build(sizes, args.out, kit))
-    except (KitError, design.SizesError, luts.LutError, mismatch.MismatchError, size.SizeError, spice.SpiceError) as error:
+    except (KitError, design.SizesError, luts.LutError, mismatch.MismatchError, size.SizeError, spice.SpiceError,
+            passives.PassivesError) as error:
         print(f"filmek: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,8 +1,12 @@
 import dataclasses
+import functools
+import itertools
 import os
 import subprocess
 import time
 from pathlib import Path
+
+import numpy as np
 
 from .design import Group, SizesError
 from .kit import KINDS, TO_GUARD, Kit
@@ -89,6 +93,11 @@ class Row:
     def nets(self, side):
         return list(dict.fromkeys(net for where, net, _, _ in self.stubs() if where == side))
 
+    @functools.cached_property
+    def sides(self):
+        """Nets of the channel below and of the channel above, in track order."""
+        return self.nets("down"), self.nets("up")
+
 
 def rows(sizes, kit=None):
     named = {name: nets for name, nets, _, _ in instances(sizes, kit)}
@@ -112,7 +121,174 @@ def rows(sizes, kit=None):
                 raise SizesError(f"group {group.name}: {name[1:]} has its {body} on {nets[body]}, "
                                  f"but the row's guard ring is on the rail {group.rail}")
         found.append(Row(group, unit(group.kind, group.w, group.l), slots))
-    return sorted(found, key=lambda row: KINDS[row.group.kind].rank)
+    return arrange(found, sizes.circuit.fast)
+
+
+def gap(upper, lower):
+    """Centre distance of two neighbouring rows, at the wider of the channel and the well spacing."""
+    below, above = upper.sides[0], lower.sides[1]
+    channel = (lower.unit.half_height + CLEAR + (len(above) - 1) * PITCH + CHANNEL_GAP
+               + (len(below) - 1) * PITCH + CLEAR + upper.unit.half_height)
+    return max(channel, lower.unit.half_height + ROW_GAP + upper.unit.half_height)
+
+
+def stack(placed):
+    """Centres and channel tracks of rows given top down, stacked bottom up."""
+    lower = None
+    for row in reversed(placed):
+        below, above = row.sides
+        half = row.unit.half_height
+        if lower is None:
+            row.y = snap((len(below) - 1) * PITCH + CLEAR + half + OVERHANG + EDGE)
+        else:
+            row.y = snap(lower.y + gap(row, lower))
+        row.tracks = {("down", net): snap(row.y - half - CLEAR - index * PITCH) for index, net in enumerate(below)}
+        row.tracks.update({("up", net): snap(row.y + half + CLEAR + index * PITCH) for index, net in enumerate(above)})
+        lower = row
+
+
+def reaches(placed):
+    """Lowest and highest track of every net on two or more tracks, which is a net that gets a spine."""
+    levels = {}
+    for row in placed:
+        for (side, net), y in row.tracks.items():
+            levels.setdefault(net, []).append(y)
+    return {net: (min(ys), max(ys)) for net, ys in levels.items() if len(ys) > 1}
+
+
+# ROW ORDER
+# A spine runs from its net's highest track to its lowest, so the summed spans of an order are the gap of every two
+# neighbouring rows times the nets that cross it, plus the offsets of each net's tracks in its top and bottom rows.
+EXACT = 16  # rows up to which the best order is found over all subsets of rows, about 40 MB and 0.5 s at 16
+STEP = GRID / 2  # half heights fall on half the grid
+
+
+def _steps(value):
+    return round(value / STEP)
+
+
+def _tag(row):
+    return KINDS[row.group.kind].rank, row.group.name
+
+
+def _offsets(row):
+    """Highest and lowest track of each net of a row, about its centre, in steps."""
+    half = row.unit.half_height
+    heights = {}
+    for sign, nets in zip((-1, 1), row.sides):
+        for index, net in enumerate(nets):
+            heights.setdefault(net, []).append(_steps(sign * (half + CLEAR + index * PITCH)))
+    return {net: (max(ys), min(ys)) for net, ys in heights.items()}
+
+
+def _exact(placed, fast):
+    """Row indices top down of the order of least summed spans, fast nets first, by dynamic programming over the
+    set of rows placed so far and the lowest of them."""
+    count = len(placed)
+    full = (1 << count) - 1
+    subsets = np.arange(full + 1, dtype=np.int64)
+    offsets = [_offsets(row) for row in placed]
+    masks = {}
+    for index, heights in enumerate(offsets):
+        for net in heights:
+            masks[net] = masks.get(net, 0) | 1 << index
+
+    # NETS CROSSING FROM THE ROWS PLACED TO THE REST
+    # The first index is 0 for the fast nets and 1 for the others.
+    crossing = np.zeros((2, full + 1), dtype=np.int64)
+    for net, mask in masks.items():
+        crossing[int(net not in fast)] += ((subsets & mask) != 0) & ((~subsets & mask) != 0)
+
+    # OFFSETS A ROW ADDS BELOW A SET OF ROWS
+    entry = np.zeros((count, 2, full + 1), dtype=np.int64)
+    for index, heights in enumerate(offsets):
+        for net, (high, low) in heights.items():
+            others = masks[net] & ~(1 << index)
+            top, bottom = (subsets & others) == 0, (~subsets & others) == 0
+            entry[index, int(net not in fast)] += high * top - low * bottom
+    gaps = np.array([[_steps(gap(upper, lower)) for lower in placed] for upper in placed], dtype=np.int64)
+
+    # ORDERS TOP DOWN
+    # A candidate replaces the best so far only when it is shorter, so equal orders are settled by the row indices.
+    worst = np.iinfo(np.int64).max
+    near = np.full((full + 1, count), worst, dtype=np.int64)
+    far = np.full((full + 1, count), worst, dtype=np.int64)
+    parent = np.full((full + 1, count), -1, dtype=np.int64)
+    for index in range(count):
+        near[1 << index, index], far[1 << index, index] = entry[index, :, 0]
+    counts = np.array([bin(subset).count("1") for subset in range(full + 1)])
+    for size in range(1, count):
+        layer = subsets[counts == size]
+        for last in range(count):
+            above = layer[(layer >> last) & 1 == 1]
+            for index in range(count):
+                sets = above[(above >> index) & 1 == 0]
+                grown = sets | 1 << index
+                fast_sum = near[sets, last] + gaps[last, index] * crossing[0, sets] + entry[index, 0, sets]
+                other_sum = far[sets, last] + gaps[last, index] * crossing[1, sets] + entry[index, 1, sets]
+                held = near[grown, index]
+                better = (fast_sum < held) | ((fast_sum == held) & (other_sum < far[grown, index]))
+                near[grown[better], index] = fast_sum[better]
+                far[grown[better], index] = other_sum[better]
+                parent[grown[better], index] = last
+
+    last = min(range(count), key=lambda index: (near[full, index], far[full, index]))
+    found, subset = [last], full
+    while parent[subset, last] >= 0:
+        subset, last = subset & ~(1 << last), int(parent[subset, last])
+        found.append(last)
+    return found[::-1]
+
+
+def _length(placed, fast):
+    """Summed spine spans of an order in steps, of the fast nets and of the others, as _exact counts them."""
+    ends, depth = {}, 0
+    for index, row in enumerate(placed):
+        if index:
+            depth += _steps(gap(placed[index - 1], row))
+        for net, (high, low) in _offsets(row).items():
+            top, bottom = ends.get(net, (depth - high, depth - low))
+            ends[net] = (min(top, depth - high), max(bottom, depth - low))
+    spans = {net: bottom - top for net, (top, bottom) in ends.items()}
+    return (sum(span for net, span in spans.items() if net in fast),
+            sum(span for net, span in spans.items() if net not in fast))
+
+
+def _neighbours(placed):
+    """Every order one swap of two rows, one reversal of a run of rows or one move of a run of rows away."""
+    for first, second in itertools.combinations(range(len(placed)), 2):
+        swapped = list(placed)
+        swapped[first], swapped[second] = swapped[second], swapped[first]
+        yield swapped
+    for first, last in itertools.combinations(range(len(placed) + 1), 2):
+        run, rest = placed[first:last], placed[:first] + placed[last:]
+        if last - first > 2:
+            yield placed[:first] + run[::-1] + placed[last:]
+        for place in range(len(rest) + 1):
+            if place != first:
+                yield rest[:place] + run + rest[place:]
+
+
+def arrange(placed, fast=()):
+    """Rows top down in the order of least summed spine spans, first of the fast nets and then of the others."""
+    # The rows are first put in rank and name order, so that neither the sizes file nor hashing sets the result.
+    start = sorted(placed, key=_tag)
+    if len(start) < 2:
+        return start
+    if len(start) <= EXACT:
+        return [start[index] for index in _exact(start, fast)]
+
+    # Past EXACT rows the search swaps rows and reverses or moves runs of rows while that shortens the spans, which
+    # finds a local best only.
+    def key(order):
+        return _length(order, fast), [_tag(row) for row in order]
+
+    best = start
+    while True:
+        found = min(_neighbours(best), key=key)
+        if key(found)[0] >= key(best)[0]:
+            return best
+        best = found
 
 
 @dataclasses.dataclass
@@ -127,33 +303,12 @@ class Plan:
 
 def plan(sizes, kit=None):
     placed = rows(sizes, kit)
-
-    # ROWS, BOTTOM UP
-    previous = None
-    for row in reversed(placed):
-        below, above = row.nets("down"), row.nets("up")
-        half = row.unit.half_height
-        if previous is None:
-            centre = (len(below) - 1) * PITCH + CLEAR + half + OVERHANG + EDGE
-        else:
-            lower, lower_above = previous
-            reach = lower.unit.half_height + CLEAR + (len(lower_above) - 1) * PITCH
-            centre = lower.y + max(reach + CHANNEL_GAP + (len(below) - 1) * PITCH + CLEAR + half,
-                                   lower.unit.half_height + ROW_GAP + half)
-        row.y = snap(centre)
-        row.tracks = {("down", net): snap(row.y - half - CLEAR - index * PITCH) for index, net in enumerate(below)}
-        row.tracks.update({("up", net): snap(row.y + half + CLEAR + index * PITCH) for index, net in enumerate(above)})
-        previous = (row, above)
+    stack(placed)
 
     # SPINE LANES
-    # A net on two or more tracks gets a spine, and spines whose spans are apart share a lane.
-    levels = {}
-    for row in placed:
-        for (side, net), y in row.tracks.items():
-            levels.setdefault(net, []).append(y)
-    spans = sorted((min(ys) - OVERHANG, max(ys) + OVERHANG, net) for net, ys in levels.items() if len(ys) > 1)
+    # Spines whose spans are apart share a lane.
     ends, lanes, spines = [], {}, []
-    for bottom, top, net in spans:
+    for bottom, top, net in sorted((low - OVERHANG, high + OVERHANG, net) for net, (low, high) in reaches(placed).items()):
         lane = next((index for index, end in enumerate(ends) if end + PITCH <= bottom), len(ends))
         ends[lane:lane + 1] = [top]
         lanes[net] = snap((lane + 0.5) * PITCH)

@@ -17,7 +17,7 @@ def _write(folder, table):
     for cell, entry in table.items():
         lines.append(f"[{cell}]")
         lines += [f"{key} = {tomlfile.value(value)}" for key, value in entry.items() if key != "group"]
-        for group in entry["group"]:
+        for group in entry.get("group", []):
             lines.append(f"[[{cell}.group]]")
             lines += [f"{key} = {tomlfile.value(value)}" for key, value in group.items()]
     path = folder / "sizes.toml"

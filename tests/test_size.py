@@ -5,13 +5,16 @@ import math
 import tomllib
 from fractions import Fraction
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 import decks
 from filmek import design, luts, mismatch, netlist, size
 from filmek.kit import Kit
-from filmek.size import Miss, Point, Prediction, SizeError, Step
+from filmek.size import conveyor, loop, ota
+from filmek.size.core import UNIT, Miss, Point, SizeError, worst
+from filmek.size.ota import Prediction, Step
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -29,7 +32,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def targets():
-    return dataclasses.replace(size.load_targets(TARGETS), corners=("tt",), temperatures=(27.0,))
+    return dataclasses.replace(ota.load_targets(TARGETS), corners=("tt",), temperatures=(27.0,))
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +47,7 @@ def fitted():
 
 @pytest.fixture(scope="module")
 def result(targets, tables, fitted):
-    return size.size(targets, tables, fitted)
+    return ota.size(targets, tables, fitted)
 
 
 # SYNTHETIC PREDICTIONS
@@ -65,15 +68,15 @@ def prediction(point=TT, ratio=3.6, capacity=30e-6, supply=100e-6, errors=None, 
 
 
 def budgets(targets, predictions):
-    return [miss.budget for miss in size.judge(targets, predictions)]
+    return [miss.budget for miss in ota.judge(targets, predictions)]
 
 
 def test_synthetic_prediction_meets_every_budget(targets):
-    assert size.judge(targets, [prediction()]) == []
+    assert ota.judge(targets, [prediction()]) == []
 
 
 def test_ratio_just_under_the_limit_fails_and_names_the_point(targets):
-    misses = size.judge(targets, [prediction(SS, ratio=3.4999)])
+    misses = ota.judge(targets, [prediction(SS, ratio=3.4999)])
     assert [miss.budget for miss in misses] == ["gm_ratio"]
     assert "ss, 3 V, 125 C" in str(misses[0]) and "3.4999" in str(misses[0])
     assert budgets(targets, [prediction(SS, ratio=3.5001)]) == []
@@ -82,7 +85,7 @@ def test_ratio_just_under_the_limit_fails_and_names_the_point(targets):
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_ratio_is_found_in_both_orders(targets, order):
     chosen = [prediction(TT, ratio=3.7), prediction(SS, ratio=3.45), prediction(FF, ratio=3.48)][::order]
-    misses = size.judge(targets, chosen)
+    misses = ota.judge(targets, chosen)
     assert [miss.point for miss in misses] == [SS]
 
 
@@ -96,7 +99,7 @@ def test_capacity_just_under_twice_the_peak_fails(targets):
 def test_least_capacity_is_found_in_both_orders(targets, order):
     limit = targets.capacity * targets.peak_iz
     chosen = [prediction(TT, capacity=0.99 * limit), prediction(FF, capacity=0.95 * limit)][::order]
-    assert [miss.point for miss in size.judge(targets, chosen)] == [FF]
+    assert [miss.point for miss in ota.judge(targets, chosen)] == [FF]
 
 
 def test_supply_just_over_the_budget_fails(targets):
@@ -107,37 +110,37 @@ def test_supply_just_over_the_budget_fails(targets):
 @pytest.mark.parametrize("order", [1, -1])
 def test_greatest_supply_is_found_in_both_orders(targets, order):
     chosen = [prediction(SS, supply=1.2 * targets.supply), prediction(FF, supply=1.1 * targets.supply)][::order]
-    assert [miss.point for miss in size.judge(targets, chosen)] == [SS]
+    assert [miss.point for miss in ota.judge(targets, chosen)] == [SS]
 
 
 @pytest.mark.parametrize("error, missed", [(0.0501, True), (0.0499, False), (-0.0501, True), (-0.0499, False)])
 def test_mirror_error_just_past_the_budget_fails_in_either_sense(targets, error, missed):
-    misses = size.judge(targets, [prediction(errors={"nmirror": error})])
+    misses = ota.judge(targets, [prediction(errors={"nmirror": error})])
     assert [miss.group for miss in misses] == (["nmirror"] if missed else [])
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_mirror_error_is_found_in_both_orders_and_signs(targets, order):
     chosen = [prediction(TT, errors={"pbias": 0.06}), prediction(SS, errors={"pbias": -0.08})][::order]
-    misses = size.judge(targets, chosen)
+    misses = ota.judge(targets, chosen)
     assert [miss.point for miss in misses] == [SS] and "-8.00%" in str(misses[0])
 
 
 def test_mirror_errors_are_reported_first(targets):
-    misses = size.judge(targets, [prediction(ratio=3.0, errors={"tail": 0.07})])
+    misses = ota.judge(targets, [prediction(ratio=3.0, errors={"tail": 0.07})])
     assert [miss.budget for miss in misses] == ["mirror_error", "gm_ratio"]
 
 
 @pytest.mark.parametrize("group", ["tail", "pmirror", "nmirror", "pbias", "nbias"])
 def test_copy_error_of_every_group_is_judged(targets, group):
-    misses = size.judge(targets, [prediction(SS, errors={group: -0.0501})])
+    misses = ota.judge(targets, [prediction(SS, errors={group: -0.0501})])
     assert [(miss.budget, miss.group, miss.point) for miss in misses] == [("mirror_error", group, SS)]
     assert "-5.01%" in str(misses[0])
 
 
 # THE SIZER ON THE SMALL TABLE
 def test_sizer_meets_every_budget(targets, tables, result):
-    assert size.judge(targets, result.predictions) == []
+    assert ota.judge(targets, result.predictions) == []
     assert result.k == Fraction(2) and result.m == 2
     one = result.predictions[0]
     assert one.edges[0] < one.edges[1] < one.edges[2]
@@ -151,39 +154,39 @@ def test_design_with_too_small_a_tail_fails_on_capacity(targets, tables, result)
     groups = [dataclasses.replace(group, members={**group.members, "MT": group.members["MT"] // 2})
               if group.name == "tail" else group for group in result.sizes.groups]
     sizes = design.CellSizes("ota", groups, source="test")
-    misses = size.judge(targets, size.predict(sizes, tables, targets))
+    misses = ota.judge(targets, ota.predict(sizes, tables, targets))
     assert "capacity" in [miss.budget for miss in misses]
 
 
 def test_budget_that_no_size_meets_stops_the_sizer(targets, tables, fitted):
     starved = dataclasses.replace(targets, supply=50e-6)
     with pytest.raises(SizeError, match=r"budget supply: group pmirror: .* at tt, 3\.\d V, 27 C, against at most 50 uA; no size meets it"):
-        size.size(starved, tables, fitted)
+        ota.size(starved, tables, fitted)
 
 
 def test_ratio_out_of_reach_stops_the_sizer(targets, tables, fitted):
     steep = dataclasses.replace(targets, gm_ratio=8.0)
     with pytest.raises(SizeError, match=r"budget gm_ratio: group tail: .* against at least 8; no size meets it"):
-        size.size(steep, tables, fitted)
+        ota.size(steep, tables, fitted)
 
 
 def test_offset_plan_size_fails_where_the_pair_is_too_small(targets, tables, fitted, result):
     planned = dataclasses.replace(targets, offset="size")
-    sigma, systematic, where, miss = size.judge_offset(planned, result.sizes, fitted, result.predictions)
+    sigma, systematic, where, miss = ota.judge_offset(planned, result.sizes, fitted, result.predictions)
     assert sigma > planned.offset_sigma and miss is not None and miss.budget == "offset"
-    assert size.judge_offset(targets, result.sizes, fitted, result.predictions)[3] is None
+    assert ota.judge_offset(targets, result.sizes, fitted, result.predictions)[3] is None
 
 
 def test_offset_needs_the_typical_point(targets, result, fitted):
     others = [dataclasses.replace(one, point=SS) for one in result.predictions]
     with pytest.raises(SizeError, match="tt, 3.3 V, 27 C"):
-        size.judge_offset(targets, result.sizes, fitted, others)
+        ota.judge_offset(targets, result.sizes, fitted, others)
 
 
 def test_window_sigma_needs_the_typical_point(targets, tables, result, fitted):
     others = [dataclasses.replace(one, point=SS) for one in result.predictions]
     with pytest.raises(SizeError, match="window's mismatch is predicted at tt, 3.3 V, 27 C"):
-        size.window_sigma(result.sizes, tables, fitted, targets, others)
+        ota.window_sigma(result.sizes, tables, fitted, targets, others)
 
 
 def test_offset_sigma_against_a_hand_sum(result, fitted):
@@ -193,7 +196,7 @@ def test_offset_sigma_against_a_hand_sum(result, fitted):
     w = pair.w * pair.members["M1"]
     alone = 2 ** 0.5 * ((middle.pair_gmid * fitted.sigma_vt("nfet", w, pair.l)) ** 2
                         + fitted.sigma_beta("nfet", w, pair.l) ** 2) ** 0.5 / middle.pair_gmid
-    sigma = size.offset_sigma(result.sizes, fitted, middle)
+    sigma = ota.offset_sigma(result.sizes, fitted, middle)
     assert alone < sigma < 4 * alone
 
 
@@ -225,7 +228,7 @@ def test_offset_sigma_sums_the_ten_devices(vt, beta, expected):
     """Pair gm/ID 20, PMOS mirrors 10 and NMOS mirror 5 /V: VT terms of 3.2e-3, 2.7e-3 and 0.4e-3 under the root,
     or beta terms of 2e-6, 12e-6 and 4e-6, each over the pair's gm/ID."""
     middle = Step(0.8, 20e-6, 1e-4, 20.0, {"p": 10.0, "n": 5.0}, 100e-6, 0.0, 0.3, {})
-    assert size.offset_sigma(OFFSET_SIZES, Flat(vt, beta), middle) == pytest.approx(expected, rel=1e-4)
+    assert ota.offset_sigma(OFFSET_SIZES, Flat(vt, beta), middle) == pytest.approx(expected, rel=1e-4)
 
 
 PELGROM = Flat({"nfet": 8.0, "pfet": 12.0}, {"nfet": 0.0, "pfet": 0.0})
@@ -240,13 +243,13 @@ def offsets(*systematic, gmids=(20.0, 20.0, 20.0)):
 @pytest.mark.parametrize("order", [1, -1])
 def test_offset_sigma_is_taken_at_the_typical_point(targets, order):
     chosen = offsets(0.5e-3, -1.0e-3, 1.0e-3, gmids=(20.0, 10.0, 15.0))[::order]
-    assert size.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)[0] == pytest.approx(SIGMA, rel=1e-4)
+    assert ota.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)[0] == pytest.approx(SIGMA, rel=1e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_greatest_systematic_offset_keeps_its_sign_and_point(targets, order):
     chosen = offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order]
-    sigma, systematic, where, miss = size.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)
+    sigma, systematic, where, miss = ota.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)
     assert systematic == pytest.approx(-3.25e-3) and where == SS and miss is None
 
 
@@ -254,29 +257,29 @@ def test_greatest_systematic_offset_keeps_its_sign_and_point(targets, order):
 def test_offset_refusal_names_the_point_of_the_larger_part(targets, order):
     """sigma is predicted at the typical point, the systematic offset at its own worst point."""
     planned = dataclasses.replace(targets, offset="size", offset_sigma=1e-3)
-    miss = size.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -5.0e-3, 2.0e-3)[::order])[3]
+    miss = ota.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -5.0e-3, 2.0e-3)[::order])[3]
     assert miss.point == SS and miss.budget == "offset" and miss.group == "pair"
     assert str(miss) == ("budget offset: group pair: sigma(v_os) 4.330 mV, systematic -5.000 mV at ss, 3 V, 125 C, "
                          "against at most 1 mV each")
-    miss = size.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order])[3]
+    miss = ota.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order])[3]
     assert miss.point == TT and "systematic -3.250 mV" in str(miss)
 
 
 @pytest.mark.parametrize("limit, missed", [(4.999e-3, True), (5.001e-3, False)])
 def test_negative_systematic_offset_just_past_the_plan_fails(targets, limit, missed):
     planned = dataclasses.replace(targets, offset="size", offset_sigma=limit)
-    miss = size.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -5.0e-3, 2.0e-3))[3]
+    miss = ota.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -5.0e-3, 2.0e-3))[3]
     assert (miss is not None) == missed
 
 
 @pytest.mark.parametrize("scale, missed", [(0.999, True), (1.001, False)])
 def test_offset_plan_from_the_targets_file_just_past_the_figure(tmp_path, result, fitted, scale, missed):
     """offset_mv is in mV; the sizer's own design passes a plan just above its larger figure and fails one just below."""
-    sigma, systematic, _, _ = size.judge_offset(size.load_targets(TARGETS), result.sizes, fitted, result.predictions)
+    sigma, systematic, _, _ = ota.judge_offset(ota.load_targets(TARGETS), result.sizes, fitted, result.predictions)
     figure = 1e3 * max(sigma, abs(systematic))
     text = edited('offset = "null"', 'offset = "size"').replace("offset_mv = 1.0", f"offset_mv = {scale * figure:.6f}")
-    planned = size.load_targets(write(tmp_path, text))
-    miss = size.judge_offset(planned, result.sizes, fitted, result.predictions)[3]
+    planned = ota.load_targets(write(tmp_path, text))
+    miss = ota.judge_offset(planned, result.sizes, fitted, result.predictions)[3]
     assert (miss is not None) == missed
 
 
@@ -285,7 +288,7 @@ def test_offset_plan_from_the_targets_file_just_past_the_figure(tmp_path, result
 def test_window_reach_just_past_the_limit(targets, reach, missed):
     sigma = 0.05
     ratio = reach * math.exp(targets.mismatch_sigmas * sigma)
-    miss = size.judge_window(targets, prediction(SS, ratio=ratio), sigma)
+    miss = ota.judge_window(targets, prediction(SS, ratio=ratio), sigma)
     assert (miss is not None) == missed
     if missed:
         assert str(miss).startswith("budget gm_ratio_mc: group tail: 2.9999") and "ss, 3 V, 125 C" in str(miss)
@@ -295,17 +298,17 @@ def test_window_is_judged_at_the_least_ratio_in_both_orders(targets, tables, fit
     """The sizer hands judge_window the least ratio of the points, whichever order they come in."""
     chosen = [prediction(TT, ratio=3.9), prediction(SS, ratio=3.5)]
     for order in (1, -1):
-        least = size._worst(chosen[::order], lambda one: one.ratio, "min")
-        assert size.judge_window(targets, least, 0.06).point == SS
+        least = worst(chosen[::order], lambda one: one.ratio, "min")
+        assert ota.judge_window(targets, least, 0.06).point == SS
 
 
 def test_window_sigma_falls_as_the_root_of_the_replica_units(targets, tables, fitted, result):
     spreads = {}
     for index, scale in enumerate(targets.replica_scales[:4]):
         choice = dataclasses.replace(result.choice, scale=index, lengths=dict(result.choice.lengths))
-        sizes = size.groups(targets, tables, choice)
-        predictions = size.predict(sizes, tables, targets, [TT])
-        spreads[scale] = size.window_sigma(sizes, tables, fitted, targets, predictions)
+        sizes = ota.groups(targets, tables, choice)
+        predictions = ota.predict(sizes, tables, targets, [TT])
+        spreads[scale] = ota.window_sigma(sizes, tables, fitted, targets, predictions)
     assert spreads[4] == pytest.approx(spreads[1] / 2, rel=0.1)
     assert spreads[1] > spreads[2] > spreads[3] > spreads[4]
 
@@ -321,14 +324,14 @@ def test_window_sigma_against_the_edge_replicas_alone(targets, tables, fitted, r
 def test_window_out_of_reach_stops_the_sizer(targets, tables, fitted):
     tight = dataclasses.replace(targets, replica_scales=(1,))
     with pytest.raises(SizeError, match=r"budget gm_ratio_mc: group tail: .* against at least 3; no size meets it"):
-        size.size(tight, tables, fitted)
+        ota.size(tight, tables, fitted)
 
 
 def test_window_sigma_sums_the_four_edge_devices(targets, tables, result):
     """With beta mismatch alone, gm/ID drops out and the edge replicas and their sources add by area."""
     flat = Flat({"nfet": 0.0, "pfet": 0.0}, {"nfet": 0.4, "pfet": 0.8})
     one = next(one for one in result.predictions if one.point == TT)
-    spread = size.Model(result.sizes, tables, TT, targets.ibias).window_sigma(flat, one.edges)
+    spread = ota.Model(result.sizes, tables, TT, targets.ibias).window_sigma(flat, one.edges)
     groups = {group.name: group for group in result.sizes.groups}
     total = sum((1e-2 * flat.beta[groups[name].kind]) ** 2 / (groups[name].w * groups[name].members[device] * groups[name].l)
                 for name, device in (("tail", "MRL"), ("tail", "MRH"), ("pbias", "MPL"), ("pbias", "MPH")))
@@ -346,13 +349,13 @@ def test_prediction_against_a_direct_ngspice_run(tmp_path, kit, result):
         assert found[name] == pytest.approx(predicted, abs=5e-3), name
     rows = (tmp_path / "tuning_steps.txt").read_text().split("\n")[1:]
     simulated = [float(row.split()[2]) for row in rows if row.strip()]
-    assert len(simulated) == size.STEPS
+    assert len(simulated) == ota.STEPS
     for index, (gm, predicted) in enumerate(zip(simulated, one.steps)):
         assert gm == pytest.approx(1e6 * predicted.gm, rel=0.05), f"step {index}"
 
 
 # COPY ERRORS
-class Skewed(size.Model):
+class Skewed(ota.Model):
     """The model with the current of chosen devices scaled, as by a beta mismatch."""
 
     skew = {}
@@ -389,7 +392,7 @@ def test_systematic_offset_follows_the_stronger_output(targets, tables, result, 
 def test_supply_is_drawn_at_the_upper_edge(targets, tables, result):
     """Each step draws the tail and both output copies, (1 + m) times the tail within the copy errors, and the
     prediction adds the bias branches to the upper edge's."""
-    model = size.Model(result.sizes, tables, TT, targets.ibias)
+    model = ota.Model(result.sizes, tables, TT, targets.ibias)
     one = model.predict()
     for index, step in enumerate(one.steps):
         assert step.supply == pytest.approx(step.tail * (1 + result.m), rel=0.05), f"step {index}"
@@ -408,7 +411,7 @@ def test_prediction_keeps_the_largest_step_error_with_its_sign(targets, tables, 
     for group in ("tail", "pmirror", "nmirror"):
         assert one.errors[group] < -0.15, group
         assert one.errors[group] == max((step.errors[group] for step in one.steps if group in step.errors), key=abs)
-    misses = size.judge(targets, [one])
+    misses = ota.judge(targets, [one])
     assert [(miss.group, miss.value[0]) for miss in misses if miss.budget == "mirror_error"] == \
            [("tail", "-"), ("pmirror", "-"), ("nmirror", "-")]
 
@@ -416,7 +419,7 @@ def test_prediction_keeps_the_largest_step_error_with_its_sign(targets, tables, 
 def test_mirror_error_out_of_reach_stops_the_sizer(targets, tables, fitted):
     exact = dataclasses.replace(targets, mirror_error=1e-4)
     with pytest.raises(SizeError, match=r"budget mirror_error: group \w+: .* against 0\.01%; no candidate length is left"):
-        size.size(exact, tables, fitted)
+        ota.size(exact, tables, fitted)
 
 
 # GROUPS
@@ -425,7 +428,7 @@ def members(sizes):
 
 
 def first_choice(**fields):
-    return size.Choice(**{"lengths": {group: 0 for group in size.GROUPS}, **fields})
+    return ota.Choice(**{"lengths": {group: 0 for group in ota.GROUPS}, **fields})
 
 
 @pytest.mark.parametrize("tail, pair", [(4.0, 1.0), (1.0, 4.0)])
@@ -434,13 +437,13 @@ def test_tail_and_pair_are_held_to_their_own_weak_limits(targets, tables, tail, 
     within its own limit at the upper edge."""
     lengths = dict(targets.lengths, tail=(tail,), pair=(pair,))
     planned = dataclasses.replace(targets, lengths=lengths)
-    sizes = size.groups(planned, tables, first_choice())
+    sizes = ota.groups(planned, tables, first_choice())
     found = members(sizes)
     k = float(planned.windows[0])
-    limit = size.weak_limit(tables, planned, tail, size.TAIL_DRAIN, 0.0) * size.UNIT / k
+    limit = ota.weak_limit(tables, planned, tail, ota.TAIL_DRAIN, 0.0) * UNIT / k
     unit = planned.ibias * found["nbias"]["MNS"] / (found["nbias"]["MNI"] * found["pbias"]["MPD"])
-    assert size.BIAS_FLOOR * limit <= unit <= limit
-    density = size.weak_limit(tables, planned, pair, size.PAIR_DRAIN, size.PAIR_SOURCE) * size.UNIT
+    assert ota.BIAS_FLOOR * limit <= unit <= limit
+    density = ota.weak_limit(tables, planned, pair, ota.PAIR_DRAIN, ota.PAIR_SOURCE) * UNIT
     upper = k * found["tail"]["MT"] * unit / 2
     assert found["pair"]["M1"] * density >= upper > (found["pair"]["M1"] - 2) * density
 
@@ -455,7 +458,7 @@ def test_edge_replicas_and_sources_carry_the_window(targets, tables, window, sca
     """For k = p/q the lower replica and upper source carry p units and the others q, doubled when both are odd,
     times the replica scale; the middle replica and its source carry 2 units times the scale."""
     planned = dataclasses.replace(targets, windows=(window,), replica_scales=(scale,))
-    found = members(size.groups(planned, tables, first_choice()))
+    found = members(ota.groups(planned, tables, first_choice()))
     p, q = expected
     assert (found["tail"]["MRL"], found["tail"]["MRH"], found["pbias"]["MPH"], found["pbias"]["MPL"]) == (p, q, p, q)
     assert found["tail"]["MRM"] == found["pbias"]["MPM"] == 2 * scale
@@ -469,7 +472,7 @@ def test_edge_replicas_and_sources_carry_the_window(targets, tables, window, sca
 ])
 def test_group_within_most_units_is_drawn(targets, tables, ratios, lengths, extra, group, device, count):
     planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
-    assert members(size.groups(planned, tables, first_choice(extra=extra)))[group][device] == count
+    assert members(ota.groups(planned, tables, first_choice(extra=extra)))[group][device] == count
 
 
 @pytest.mark.parametrize("ratios, lengths, extra, group, count", [
@@ -481,7 +484,7 @@ def test_group_past_most_units_is_refused_by_name(targets, tables, ratios, lengt
     """Past 400 units in the tail, the output mirror or the pair."""
     planned = dataclasses.replace(targets, ratios=ratios, lengths=dict(targets.lengths, **lengths))
     with pytest.raises(SizeError, match=rf"budget area: group {group}: {count} units of one device, against at most 400"):
-        size.groups(planned, tables, first_choice(extra=extra))
+        ota.groups(planned, tables, first_choice(extra=extra))
 
 
 @pytest.mark.parametrize("ibias", [1e-3, 1.95e-6])
@@ -489,7 +492,7 @@ def test_bias_current_that_ibias_cannot_give_is_refused(targets, tables, ibias):
     """From 1.95 uA the nearest unit currents are 40% and 50% of IBIAS over 2, 83 and 104% of the tail's 0.47 uA limit."""
     starved = dataclasses.replace(targets, ibias=ibias)
     with pytest.raises(SizeError, match=r"budget weak_inversion: group pbias: .* cannot be divided from IBIAS"):
-        size.groups(starved, tables, first_choice())
+        ota.groups(starved, tables, first_choice())
 
 
 class Scaled:
@@ -520,16 +523,16 @@ class Corners:
 @pytest.mark.parametrize("corners", [("tt", "ss"), ("ss", "tt")])
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_weak_limit_is_the_least_over_the_tables(targets, tables, corners, factor):
-    alone = size.weak_limit(tables, targets, 1.0, size.TAIL_DRAIN, 0.0)
-    found = size.weak_limit(Corners(tables, factor), dataclasses.replace(targets, corners=corners), 1.0, size.TAIL_DRAIN, 0.0)
+    alone = ota.weak_limit(tables, targets, 1.0, ota.TAIL_DRAIN, 0.0)
+    found = ota.weak_limit(Corners(tables, factor), dataclasses.replace(targets, corners=corners), 1.0, ota.TAIL_DRAIN, 0.0)
     assert found == pytest.approx(min(1.0, factor) * alone)
 
 
 # OUTPUT
 def test_predicted_text_round_trip(result):
-    rows = list(csv.DictReader(io.StringIO(size.predicted_text(result.predictions))))
-    assert tuple(rows[0]) == size.PREDICTED
-    assert len(rows) == size.STEPS * len(result.predictions)
+    rows = list(csv.DictReader(io.StringIO(ota.predicted_text(result.predictions))))
+    assert tuple(rows[0]) == ota.PREDICTED
+    assert len(rows) == ota.STEPS * len(result.predictions)
     for row in rows:
         one = next(one for one in result.predictions
                    if (one.point.corner, one.point.vdd, one.point.temperature) == (row["corner"], float(row["vdd"]), float(row["temp"])))
@@ -539,21 +542,50 @@ def test_predicted_text_round_trip(result):
         assert float(row["itail_ua"]) == pytest.approx(1e6 * step.tail, rel=1e-5)
 
 
+# A conveyor and a port loop of fixed figures, so that the whole sizes file is written without their searches.
+CONVEYOR_CHOICE = conveyor.Choice(4.0, 4, 2, 16, 16, 3.0, 11)
+
+
+def whole(targets):
+    return dataclasses.replace(size.load_targets(TARGETS), ota=targets)
+
+
+def conveyor_result(stage):
+    response = conveyor.Response(400.0, 4.2e-9, 0.13e-9, 1.2, 20e6, (1.0, 1.02), (0.99, 1.01))
+    bias = SimpleNamespace(supply=126e-6, offsets={"wp": 0.0, "wn": -1e-7})
+    return conveyor.Result(conveyor.groups(stage, CONVEYOR_CHOICE), CONVEYOR_CHOICE, [conveyor.Prediction(TT, bias, response)],
+                           0.005, [], [])
+
+
+def loop_result():
+    path = loop.Path(4e-12, 5e-9, (0.0, 0.0, 0.0), lambda frequency: (1.0, 1.0))
+    return loop.Result(0.5e-12, [loop.Edge(TT, edge, path, 60.0, 0.01) for edge in ("lower", "upper")], [])
+
+
+def design_of(targets, ota_result):
+    return size.Design(ota_result, conveyor_result(targets.conveyor), loop_result())
+
+
+def same(groups):
+    return [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in groups]
+
+
 def test_sizes_text_reads_back_as_the_same_groups(tmp_path, targets, result):
-    text = size.sizes_text(targets, result, "tests/cases/targets.toml")
+    planned = whole(targets)
+    text = size.sizes_text(planned, design_of(planned, result), "tests/cases/targets.toml")
     assert text.startswith("# Written by filmek size from tests/cases/targets.toml")
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     back = design.load(path, "ota")
-    assert [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in back.groups] == \
-           [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in result.sizes.groups]
+    assert same(back.groups) == same(result.sizes.groups)
     found = tomllib.loads(text)["ota"]["predicted"]
     assert found["gm_ratio_least"] == pytest.approx(min(one.ratio for one in result.predictions), rel=1e-3)
     assert found["k"] == "2" and found["m"] == 2
+    assert tomllib.loads(text)["loop"]["predicted"]["c_p_pf"] == 0.5
 
 
 def test_slope_per_temperature_is_the_log_ratio_over_the_window(targets, result):
-    found = size.figures(targets, result)["s_per_v"]["27"]
+    found = ota.figures(targets, result)["s_per_v"]["27"]
     one = result.predictions[0]
     assert 14.0 < found[0] <= found[1] < 20.0
     slope = math.log(one.ratio) / (one.edges[2] - one.edges[0])
@@ -572,7 +604,8 @@ def test_written_figures_are_the_worst_of_the_points(targets, result, order):
               prediction(FF27, ratio=3.7, capacity=32e-6, supply=90e-6, middle=22e-6, low=210e-6)][::order]
     synthetic = dataclasses.replace(result, predictions=chosen, sigma=2.21e-3, systematic=-3.25e-3, systematic_point=SF,
                                     window_sigma=0.05)
-    found = tomllib.loads(size.sizes_text(targets, synthetic, "tests/cases/targets.toml"))["ota"]["predicted"]
+    planned = whole(targets)
+    found = tomllib.loads(size.sizes_text(planned, design_of(planned, synthetic), "tests/cases/targets.toml"))["ota"]["predicted"]
     assert found["gm_ratio_least"] == 3.55 and found["gm_ratio_at"] == "ss, 3 V, 27 C"
     assert found["gm_ratio_sigma_pct"] == 5.0
     assert found["gm_ratio_mc_least"] == 3.056  # 3.55 exp(-3 x 0.05)
@@ -585,18 +618,57 @@ def test_written_figures_are_the_worst_of_the_points(targets, result, order):
     assert found["offset_systematic_at"] == "sf, 3.6 V, 125 C" and found["offset_plan"] == "null"
     assert found["null_range_mv"] == 12.1  # 3.25 + 4 x 2.21
     assert found["replica_scale"] == result.choice.s(targets)
-    assert "null_range_mv" not in size.figures(dataclasses.replace(targets, offset="size"), synthetic)
+    assert "null_range_mv" not in ota.figures(dataclasses.replace(targets, offset="size"), synthetic)
 
 
-def test_sizes_text_carries_the_fixed_cells(tmp_path, result):
-    fixed = dataclasses.replace(size.load_targets(ROOT / "designs/memcap/targets.toml"), corners=("tt",), temperatures=(27.0,))
+def test_sizes_text_carries_the_conveyor(tmp_path, targets, result):
+    planned = whole(targets)
+    chosen = design_of(planned, result)
     path = tmp_path / "sizes.toml"
-    path.write_text(size.sizes_text(fixed, result, "designs/memcap/targets.toml"))
+    path.write_text(size.sizes_text(planned, chosen, "tests/cases/targets.toml"))
     back = design.load(path, "conveyor")
-    assert back.note == fixed.fixed["conveyor"]["note"]
-    assert [(group.name, group.kind, group.w, group.l, group.rail, dict(group.members)) for group in back.groups] == \
-           [(group["name"], group["kind"], group["w"], group["l"], group["rail"], group["members"])
-            for group in fixed.fixed["conveyor"]["group"]]
+    assert back.note == f"sized by filmek size: {CONVEYOR_CHOICE}"
+    assert same(back.groups) == same(chosen.conveyor.sizes.groups)
+    found = tomllib.loads(path.read_text())["conveyor"]["predicted"]
+    assert found["rx_ohm"] == [400.0, 400.0] and found["supply_ua_greatest"] == 126.0
+
+
+def test_write_puts_the_sizes_and_the_ota_steps_in_the_folder(tmp_path, targets, result):
+    planned = whole(targets)
+    chosen = design_of(planned, result)
+    sizes, predicted = size.write(planned, chosen, tmp_path / "out", "tests/cases/targets.toml")
+    assert (sizes, predicted) == (tmp_path / "out/sizes.toml", tmp_path / "out/predicted.csv")
+    assert sizes.read_text() == size.sizes_text(planned, chosen, "tests/cases/targets.toml")
+    assert predicted.read_text() == ota.predicted_text(result.predictions)
+
+
+def test_size_runs_each_stage_and_joins_them_in_the_port_loop(monkeypatch, targets):
+    """The stages' searches stand in; the loop takes C_M from the OTA's G, the conveyor's c_z and the conveyor's C1."""
+    planned = whole(targets)
+    steps = [SimpleNamespace(gm=gm, output=0.0, poles=(0.0, 0.0, 0.0)) for gm in (5e-6, 10e-6, 10e-6, 10e-6, 20e-6)]
+    ota_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, steps=steps)])
+    conveyor_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, follower=lambda frequency: (1.0, 1.0, 0.95e-12))])
+
+    def ota_size(stage, tables, fitted, log):
+        assert (stage, tables, fitted) == (planned.ota, "tables", "mismatch")
+        log("ota line")
+        return ota_stage
+
+    def conveyor_size(stage, tables, resistors, fitted, log):
+        assert (stage, tables, resistors, fitted) == (planned.conveyor, "tables", "resistors", "mismatch")
+        log("conveyor line")
+        return conveyor_stage
+
+    monkeypatch.setattr(ota, "size", ota_size)
+    monkeypatch.setattr(conveyor, "size", conveyor_size)
+    lines = []
+    found = size.size(planned, "tables", "resistors", "mismatch", lines.append)
+    assert found.ota is ota_stage and found.conveyor is conveyor_stage
+    upper = next(edge for edge in found.loop.edges if edge.edge == "upper")
+    assert upper.path.c_m == pytest.approx(20e-6 * planned.loop.r_el * planned.conveyor.c1, rel=1e-12, abs=0)
+    assert upper.path.r_el_c_z == pytest.approx(planned.loop.r_el * (0.95e-12 + planned.loop.c_z_wire), rel=1e-12, abs=0)
+    assert lines[:2] == ["ota: ota line", "conveyor: conveyor line"]
+    assert lines[2].startswith("loop: C_P of 0.00 pF; budget pinch: group loop: ") and len(lines) == 3
 
 
 # TARGETS FILE
@@ -609,17 +681,19 @@ def write(tmp_path, text):
 def edited(old, new):
     text = TARGETS.read_text()
     assert old in text
-    return text.replace(old, new)
+    # Only the first match is edited, the [ota] key, because the conveyor has keys of the same name.
+    return text.replace(old, new, 1)
 
 
 def test_design_targets_load():
     found = size.load_targets(ROOT / "designs/memcap/targets.toml")
-    assert found.gm_ratio == 3.5 and found.capacity == 2.0 and found.offset == "null"
-    assert "conveyor" in found.fixed
+    assert found.ota.gm_ratio == 3.5 and found.ota.capacity == 2.0 and found.ota.offset == "null"
+    assert found.conveyor.c1 == pytest.approx(10e-12, abs=0) and found.loop.pinch_plan == "report"
+    assert ota.load_targets(ROOT / "designs/memcap/targets.toml") == found.ota
 
 
 def test_targets_are_read_in_their_units():
-    found = size.load_targets(TARGETS)
+    found = ota.load_targets(TARGETS)
     assert (found.ibias, found.peak_iz, found.supply) == pytest.approx((10e-6, 10e-6, 150e-6), rel=1e-12)
     assert found.offset_sigma == pytest.approx(1e-3, rel=1e-12)
     assert (found.mirror_error, found.null_range, found.weak) == (0.05, 4.0, 0.97)
@@ -628,24 +702,24 @@ def test_targets_are_read_in_their_units():
 
 def test_candidates_are_tried_least_first(tmp_path):
     text = edited('windows = ["2", "9/4", "5/2"]', 'windows = ["5/2", "2", "9/4"]').replace("ratios = [2, 3, 4]", "ratios = [4, 2, 3]")
-    found = size.load_targets(write(tmp_path, text.replace("tail = [1.0, 4.0]", "tail = [4.0, 1.0]")))
+    found = ota.load_targets(write(tmp_path, text.replace("tail = [1.0, 4.0]", "tail = [4.0, 1.0]")))
     assert found.windows == (Fraction(2), Fraction(9, 4), Fraction(5, 2)) and found.ratios == (2, 3, 4)
     assert found.lengths["tail"] == (1.0, 4.0)
 
 
 def test_missing_targets_fail(tmp_path):
     with pytest.raises(SizeError, match="no such targets file"):
-        size.load_targets(tmp_path / "none.toml")
+        ota.load_targets(tmp_path / "none.toml")
 
 
 def test_garbled_targets_fail(tmp_path):
     with pytest.raises(SizeError, match="not readable TOML"):
-        size.load_targets(write(tmp_path, "[ota\nibias_ua = 10\n"))
+        ota.load_targets(write(tmp_path, "[ota\nibias_ua = 10\n"))
 
 
 def test_targets_without_ota_fail(tmp_path):
     with pytest.raises(SizeError, match=r"no \[ota\] targets"):
-        size.load_targets(write(tmp_path, "[other]\nx = 1\n"))
+        ota.load_targets(write(tmp_path, "[other]\nx = 1\n"))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -665,12 +739,17 @@ def test_targets_without_ota_fail(tmp_path):
 ])
 def test_bad_target_fails(tmp_path, old, new, message):
     with pytest.raises(SizeError, match=message):
-        size.load_targets(write(tmp_path, edited(old, new)))
+        ota.load_targets(write(tmp_path, edited(old, new)))
 
 
-def test_carried_cell_without_groups_fails(tmp_path):
-    with pytest.raises(SizeError, match=r"\[conveyor\] carries no"):
-        size.load_targets(write(tmp_path, TARGETS.read_text() + "\n[conveyor]\nnote = \"x\"\n"))
+def test_conveyor_without_its_targets_fails_the_whole_file_only(tmp_path):
+    """The OTA's own targets read past a [conveyor] that holds only a note; the whole file does not."""
+    text = TARGETS.read_text()
+    start, end = text.index("[conveyor]"), text.index("[loop]")
+    path = write(tmp_path, text[:start] + '[conveyor]\nnote = "x"\n\n' + text[end:])
+    assert ota.load_targets(path) == ota.load_targets(TARGETS)
+    with pytest.raises(SizeError, match=r"\[conveyor\]: reported must list"):
+        size.load_targets(path)
 
 
 def test_miss_text_names_budget_group_point_and_limit():

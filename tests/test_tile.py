@@ -1,7 +1,10 @@
 import dataclasses
+import itertools
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -146,13 +149,39 @@ def test_each_row_is_drawn_with_its_own_unit(sizes, script):
 
 
 # PLACEMENT
+def _spans(placed, fast):
+    """Summed spine spans of the fast nets and of the others, with the rows stacked in the order given."""
+    tile.stack(placed)
+    spans = {net: high - low for net, (low, high) in tile.reaches(placed).items()}
+    return (sum(span for net, span in spans.items() if net in fast),
+            sum(span for net, span in spans.items() if net not in fast))
+
+
+def _slack(placed, nets):
+    """The most that snapping every row centre and track to the grid can change the summed spans of some nets by."""
+    spined = [net for net in tile.reaches(placed) if net in nets]
+    return len(spined) * (len(placed) + 2) * tile.GRID / 2 + 1e-9
+
+
+def _moved(placed):
+    """Every order one swap of two rows or one move of a row away."""
+    for first, second in itertools.permutations(range(len(placed)), 2):
+        moved = placed[:first] + placed[first + 1:]
+        moved.insert(second, placed[first])
+        yield moved
+        if first < second:
+            swapped = list(placed)
+            swapped[first], swapped[second] = swapped[second], swapped[first]
+            yield swapped
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_pfet_rows_lie_above_nfet_rows_and_the_resistor_below(layouts, cell):
-    heights = {}
-    for row in layouts[cell].rows:
-        heights.setdefault(row.group.kind, []).append(row.y)
-    assert min(heights["pfet"]) > max(heights["nfet"])
-    assert min(heights["nfet"]) > max(heights.get("res", [-1.0]))
+def test_no_swap_or_move_of_a_row_shortens_the_fast_spines(cell):
+    sizes = design.load(SIZES, cell)
+    placed, fast = tile.rows(sizes), sizes.circuit.fast
+    least = _spans(placed, fast)[0] - _slack(placed, fast)
+    for order in _moved(placed):
+        assert _spans(order, fast)[0] >= least, [row.group.name for row in order]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -248,6 +277,123 @@ def test_stubs_leave_from_the_terminals_of_the_placed_units(layouts, scripts, ce
     assert _agree([(net, x, start) for net, x, start, _, _ in layout.stubs], expected)
 
 
+# ROW ORDER
+@pytest.mark.parametrize("cell", CELLS)
+def test_fast_spines_are_no_longer_than_in_rank_order(cell):
+    sizes = design.load(SIZES, cell)
+    fast = sizes.circuit.fast
+    placed = tile.rows(sizes)
+    chosen = _spans(placed, fast)[0]
+    ranked = sorted(placed, key=lambda row: (KINDS[row.group.kind].rank, sizes.groups.index(row.group)))
+    assert chosen <= _spans(ranked, fast)[0]
+
+
+def test_ota_order_is_the_shortest_of_every_order():
+    sizes = design.load(SIZES, "ota")
+    fast = sizes.circuit.fast
+    placed = tile.rows(sizes)
+    chosen = _spans(placed, fast)[0]
+    least = min(_spans(list(order), fast)[0] for order in itertools.permutations(placed))
+    assert chosen <= least + _slack(placed, fast)
+
+
+def _chain(monkeypatch, length, stride):
+    """Sizes of a chain of nfets, each driving the gate of the next over a fast net and each in a group of its own."""
+    lines = "\n".join(f"M{index} nfet c{index + 1} c{index} VSS VSS" for index in range(length))
+    links = tuple(f"c{index}" for index in range(1, length))
+    chain = circuits.Circuit("chain", ("c0", f"c{length}", "VSS"), circuits._devices(lines), links)
+    monkeypatch.setitem(circuits.CIRCUITS, "chain", chain)
+    groups = [design.Group(f"g{(length - 1 - index) * stride % length}", "nfet", 4.0, 1.0, "VSS", {f"M{index}": 2})
+              for index in range(length)]
+    return design.CellSizes("chain", groups)
+
+
+# Each link reaches from the drain channel below one row to the gate channel above the next, so the chain is best
+# stacked in its own order, and the group names are set against that order.
+@pytest.mark.parametrize("length, stride", [(3, 1), (8, 1), (8, 3)])
+@pytest.mark.parametrize("given", ["chain", "reversed"])
+@pytest.mark.parametrize("search", ["exact", "local"])
+def test_chain_is_stacked_link_by_link(monkeypatch, length, stride, given, search):
+    sizes = _chain(monkeypatch, length, stride)
+    expected = [group.name for group in sizes.groups]
+    if given == "reversed":
+        sizes.groups.reverse()
+    if search == "local":
+        monkeypatch.setattr(tile, "EXACT", 0)
+    assert [row.group.name for row in tile.rows(sizes)] == expected
+
+
+def test_chain_links_each_span_one_channel(monkeypatch):
+    sizes = _chain(monkeypatch, 4, 1)
+    placed = tile.rows(sizes)
+    tile.stack(placed)
+    for upper, lower in zip(placed, placed[1:]):
+        (net,) = set(upper.sides[0]) & set(lower.sides[1]) - {"VSS"}
+        assert tile.reaches(placed)[net] == (lower.tracks[("up", net)], upper.tracks[("down", net)])
+
+
+# Three rows of one shape on the same nets, so that every order of them is equally short
+TWINS = circuits.Circuit("twins", ("in", "out", "VSS"), circuits._devices("""
+MA  nfet out in VSS VSS
+MB  nfet out in VSS VSS
+MC  nfet out in VSS VSS
+"""), ("out",))
+
+
+@pytest.mark.parametrize("search", ["exact", "local"])
+def test_equal_orders_are_settled_alike_for_every_group_order(monkeypatch, search):
+    monkeypatch.setitem(circuits.CIRCUITS, "twins", TWINS)
+    if search == "local":
+        monkeypatch.setattr(tile, "EXACT", 0)
+    groups = [design.Group(f"twin{device}", "nfet", 4.0, 1.0, "VSS", {f"M{device}": 2}) for device in "ABC"]
+    found = {tuple(row.group.name for row in tile.rows(design.CellSizes("twins", list(order))))
+             for order in itertools.permutations(groups)}
+    assert len(found) == 1
+
+
+ORDERS = "from filmek import design, tile; print([[row.group.name for row in tile.rows(design.load({!r}, cell))] for cell in {!r}])"
+
+
+def test_row_order_depends_on_neither_hashing_nor_the_group_order():
+    here = [[row.group.name for row in tile.rows(design.load(SIZES, cell))] for cell in CELLS]
+    for seed in ("0", "1", "2"):
+        done = subprocess.run([sys.executable, "-c", ORDERS.format(str(SIZES), CELLS)], cwd=ROOT, capture_output=True,
+                              text=True, env=dict(os.environ, PYTHONHASHSEED=seed), timeout=120)
+        assert done.returncode == 0, done.stderr
+        assert done.stdout == f"{here}\n"
+    for cell, names in zip(CELLS, here):
+        sizes = design.load(SIZES, cell)
+        turned = design.CellSizes(sizes.name, sizes.groups[::-1])
+        assert [row.group.name for row in tile.rows(turned)] == names
+
+
+@pytest.fixture
+def slow(monkeypatch):
+    """The project's cells with no fast nets."""
+    for cell in CELLS:
+        monkeypatch.setitem(circuits.CIRCUITS, cell, dataclasses.replace(circuits.CIRCUITS[cell], fast=()))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_without_fast_nets_tiles(slow, cell):
+    sizes = design.load(SIZES, cell)
+    assert sizes.circuit.fast == ()
+    layout = tile.plan(sizes)
+    script = tile.script(sizes)
+    placed = re.findall(r"^identify (\S+)$", script, re.MULTILINE)
+    assert sorted(placed) == sorted(name for name, *_ in netlist.instances(sizes))
+    _joined(script, layout)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_without_fast_nets_no_swap_or_move_of_a_row_shortens_the_spines(slow, cell):
+    placed = tile.rows(design.load(SIZES, cell))
+    assert len(placed) > 1
+    least = _spans(placed, ())[1] - _slack(placed, tile.reaches(placed))
+    for order in _moved(placed):
+        assert _spans(order, ())[1] >= least, [row.group.name for row in order]
+
+
 # WIRING
 def _shapes(script):
     """(layer, left, bottom, right, top) of every painted box, and (net, layer, box) of every label."""
@@ -274,9 +420,9 @@ def _nodes(painted):
     return connected_components(touch, directed=False)[1]
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_wiring_joins_each_net_into_one_labelled_node(layouts, scripts, cell):
-    painted, labels = _shapes(scripts[cell])
+def _joined(script, layout):
+    """Checks that the wiring of a script joins each net of its plan into one node, under its own label."""
+    painted, labels = _shapes(script)
     nodes = _nodes(painted)
     named = {}
     for net, layer, (left, bottom, right, top) in labels:
@@ -284,11 +430,16 @@ def test_wiring_joins_each_net_into_one_labelled_node(layouts, scripts, cell):
                  and box[0] <= left and box[1] <= bottom and right <= box[2] and top <= box[3]]
         assert under, f"label {net} lies off its {layer}"
         named[net] = {nodes[index] for index in under}
-    assert sorted(named) == sorted({net for net, *_ in layouts[cell].tracks})
+    assert sorted(named) == sorted({net for net, *_ in layout.tracks})
     assert all(len(found) == 1 for found in named.values())
     owners = {node: net for net, found in named.items() for node in found}
     assert len(owners) == len(named), "two nets share one node"
     assert set(nodes) == set(owners), "wiring that reaches no label"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_wiring_joins_each_net_into_one_labelled_node(layouts, scripts, cell):
+    _joined(scripts[cell], layouts[cell])
 
 
 # BAD INPUT

@@ -16,6 +16,8 @@ IDEAL = ROOT / "tests/cases/ideal_conveyor.spice"
 
 C1 = 10e-12
 STEP = 10 ** (1 / 20)
+OMEGA = 2 * math.pi * 1e6  # of r_x and the lag
+LAG_ROW = 1.26  # %, sign-off's greatest lag
 TRACKING = ("alpha_p_min", "alpha_p_max", "alpha_n_min", "alpha_n_max", "wp_phase_deg", "wn_phase_deg", "alpha_p_fmin_hz")
 
 
@@ -92,6 +94,30 @@ def test_added_analyses_move_nothing(tmp_path):
     added = ideal(tmp_path / "added", parameters, control="op\nac lin 1 1k 1k\n")
     assert set(plain) >= set(TRACKING)
     assert added == plain
+
+
+# LAG OF X BEHIND Z
+@pytest.mark.parametrize("init", ["", "set units=degrees", "set units=radians"])
+def test_lag_against_hand_value(tmp_path, init):
+    found = ideal(tmp_path, ".param rx=200", init=init)
+    assert found["lag_pct"] == pytest.approx(100 * math.atan(OMEGA * 200 * C1), rel=0.005)
+
+
+@pytest.mark.parametrize("rx", [-5, -200, -2000])
+def test_lead_reads_negative(tmp_path, rx):
+    # A negative r_x puts x ahead of z, by 0.03% to 12.5%.
+    found = ideal(tmp_path, f".param rx={rx}")
+    assert found["lag_pct"] < 0
+    assert found["lag_pct"] == pytest.approx(-100 * math.atan(OMEGA * -rx * C1), rel=0.005)
+
+
+@pytest.mark.parametrize("delay, past", [(2.006e-9, True), (2.004e-9, False)])
+def test_lag_either_side_of_row(tmp_path, delay, past):
+    # The row's 1.26% is a delay of 2.0054 ns. These delays lie 0.03% past it and 0.07% inside.
+    rx = math.tan(OMEGA * delay) / (OMEGA * C1)
+    found = ideal(tmp_path, f".param rx={rx!r}")
+    assert found["lag_pct"] == pytest.approx(100 * OMEGA * delay, abs=1e-4)
+    assert (found["lag_pct"] > LAG_ROW) == past
 
 
 # PHASE OF THE COPIES

@@ -23,3 +23,44 @@ pmirror = [1.0, 4.0]
 nmirror = [1.0, 4.0]
 pbias = [1.0, 4.0]
 nbias = [1.0, 4.0]
+
+# The conveyor and the port loop at the design's own targets; the tests judge stand-in predictions against them.
+[conveyor]
+ibias_ua = 10.0
+c1_pf = 10.0
+rx_ohm = 100.0
+reported = ["rx", "lag", "alpha_error"]
+lag_ns = 2.0
+mirror_delay_ns = 0.3
+peak = 1.3
+alpha_error_pct = 1.0
+alpha_sigma_pct = 0.9
+supply_ua = 150.0
+wire_ff_per_um = 0.1
+
+[conveyor.lengths]
+ntail = 2.0
+nout = 2.0
+nwn = 4.0
+ncas = 1.0
+pair = 1.0
+pload = 2.0
+pcas = 1.0
+pbias = 4.0
+
+[conveyor.candidates]
+pout_lengths = [3.0, 4.0]
+pout_units = [4, 8]
+branch_units = [2]
+pair_units = [8, 16]
+tail_units = [16]
+rz_lengths = [2.0, 3.0, 4.0, 6.0]
+mcc_units = [6, 8, 11, 14]
+
+[loop]
+r_el_kohm = 5.0
+c_a_pf = 0.5
+c_z_wire_ff = 50.0
+phase_margin_deg = 45.0
+pinch_pct = 1.5
+pinch_plan = "report"

@@ -3,19 +3,13 @@ import math
 from fractions import Fraction
 from pathlib import Path
 
-from scipy.optimize import brentq
+from .. import luts, tomlfile
+from ..design import CellSizes, Group
+from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, candidates, extremes, figure, group_lines, points, positive, section,
+                   solve, table_lines, worst)
 
-from . import design, luts, tomlfile
-from .design import CellSizes, Group
-
-SUPPLIES = (3.0, 3.3, 3.6)
 STEPS = 5  # state steps over the window: lower edge, quarter, middle, three quarters, upper edge
 PLATEAU_DENSITY = 1e-8  # A/um, where the weak-inversion gm/ID is read
-SOLVE = 1e-7  # V
-
-
-class SizeError(Exception):
-    pass
 
 
 # TARGETS
@@ -40,102 +34,49 @@ class Targets:
     corners: tuple = luts.CORNERS
     temperatures: tuple = luts.TEMPERATURES
     supplies: tuple = SUPPLIES
-    fixed: dict = dataclasses.field(default_factory=dict)  # cell: its [[CELL.group]] entries, carried through
 
 
 GROUPS = ("tail", "pair", "pmirror", "nmirror", "pbias", "nbias")
 
 
-def _positive(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise SizeError(f"{where}: {key} must be a positive number, not {value!r}")
-    return float(value)
-
-
-def _list(table, key, where, kind=float):
-    values = table.get(key)
-    if not isinstance(values, list) or not values:
-        raise SizeError(f"{where}: {key} must be a list of candidates")
-    found = []
-    for value in values:
-        if kind is str:
-            if not isinstance(value, str):
-                raise SizeError(f"{where}: {key} holds {value!r}, not a fraction such as \"5/2\"")
-            try:
-                value = Fraction(value)
-            except (ValueError, ZeroDivisionError):
-                raise SizeError(f"{where}: {key} holds {value!r}, not a fraction such as \"5/2\"") from None
-            if value <= 1:
-                raise SizeError(f"{where}: {key} holds {value}, but a window edge ratio must exceed 1")
-        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or (kind is int and value != int(value)):
-            raise SizeError(f"{where}: {key} holds {value!r}, not a positive {kind.__name__}")
-        found.append(kind(value) if kind is not str else value)
-    return tuple(sorted(found))
-
-
 def load_targets(path):
     path = Path(path)
-    table = tomlfile.read(path, SizeError, "targets")
-    ota = table.get("ota")
-    if not isinstance(ota, dict):
-        raise SizeError(f"{path}: no [ota] targets")
+    return read_targets(tomlfile.read(path, SizeError, "targets"), path)
+
+
+def read_targets(table, path):
+    ota = section(table, "ota", path)
     where = f"{path} [ota]"
     offset = ota.get("offset")
     if offset not in ("size", "null"):
         raise SizeError(f"{where}: offset must be \"size\" or \"null\", not {offset!r}")
-    weak = _positive(ota, "weak", where)
+    weak = positive(ota, "weak", where)
     if weak >= 1:
         raise SizeError(f"{where}: weak is a fraction of the plateau, below 1, not {weak}")
     lengths = ota.get("lengths")
     if not isinstance(lengths, dict) or sorted(lengths) != sorted(GROUPS):
         raise SizeError(f"{where}: lengths must give candidates for {', '.join(GROUPS)}")
-    fixed = {}
-    for cell, entry in table.items():
-        if cell != "ota":
-            if not isinstance(entry, dict) or not isinstance(entry.get("group"), list):
-                raise SizeError(f"{path}: [{cell}] carries no [[{cell}.group]] entries")
-            fixed[cell] = entry
     return Targets(
-        ibias=1e-6 * _positive(ota, "ibias_ua", where),
-        peak_iz=1e-6 * _positive(ota, "peak_iz_ua", where),
-        capacity=_positive(ota, "capacity", where),
-        gm_ratio=_positive(ota, "gm_ratio", where),
-        gm_ratio_mc=_positive(ota, "gm_ratio_mc", where),
-        mismatch_sigmas=_positive(ota, "mismatch_sigmas", where),
-        supply=1e-6 * _positive(ota, "supply_ua", where),
+        ibias=1e-6 * positive(ota, "ibias_ua", where),
+        peak_iz=1e-6 * positive(ota, "peak_iz_ua", where),
+        capacity=positive(ota, "capacity", where),
+        gm_ratio=positive(ota, "gm_ratio", where),
+        gm_ratio_mc=positive(ota, "gm_ratio_mc", where),
+        mismatch_sigmas=positive(ota, "mismatch_sigmas", where),
+        supply=1e-6 * positive(ota, "supply_ua", where),
         weak=weak,
         offset=offset,
-        offset_sigma=1e-3 * _positive(ota, "offset_mv", where),
-        null_range=_positive(ota, "null_range", where),
-        mirror_error=_positive(ota, "mirror_error", where),
-        lengths={group: _list(lengths, group, f"{where} lengths") for group in GROUPS},
-        ratios=_list(ota, "ratios", where, int),
-        windows=_list(ota, "windows", where, str),
-        replica_scales=_list(ota, "replica_scales", where, int),
-        fixed=fixed,
+        offset_sigma=1e-3 * positive(ota, "offset_mv", where),
+        null_range=positive(ota, "null_range", where),
+        mirror_error=positive(ota, "mirror_error", where),
+        lengths={group: candidates(lengths, group, f"{where} lengths") for group in GROUPS},
+        ratios=candidates(ota, "ratios", where, int),
+        windows=candidates(ota, "windows", where, str),
+        replica_scales=candidates(ota, "replica_scales", where, int),
     )
 
 
 # PREDICTION
-@dataclasses.dataclass(frozen=True)
-class Point:
-    corner: str
-    vdd: float
-    temperature: float
-
-    def __str__(self):
-        return f"{self.corner}, {self.vdd:g} V, {self.temperature:g} C"
-
-
-TYPICAL = Point("tt", 3.3, 27.0)
-
-
-def points(targets):
-    return [Point(corner, vdd, temperature) for corner in targets.corners
-            for vdd in targets.supplies for temperature in targets.temperatures]
-
-
 @dataclasses.dataclass
 class Step:
     vb: float  # V
@@ -147,6 +88,8 @@ class Step:
     offset: float  # A into z at rest
     source: float  # V, the pair's common source
     errors: dict  # group: relative error of its copy
+    poles: tuple = ()  # s, time constants of the mirror input nodes da, db and c
+    output: float = 0.0  # F, of the output devices' drains at z
 
 
 @dataclasses.dataclass
@@ -172,13 +115,6 @@ class Prediction:
         return self.steps[STEPS // 2]
 
 
-def _solve(function, low, high, what):
-    try:
-        return brentq(function, low, high, xtol=SOLVE)
-    except ValueError:
-        raise SizeError(f"no operating point for {what} between {low:.3f} and {high:.3f} V") from None
-
-
 class Model:
     """The OTA's operating point and transconductance from the tables, at one corner, supply and temperature."""
 
@@ -201,15 +137,15 @@ class Model:
 
     def _small(self, table, group, device, vgs, vds, vsb=0.0):
         count, l = self.units(group, device), self.groups[group].l
-        return {quantity: count * table.lookup(quantity, l, vgs, vds, vsb) for quantity in ("id", "gm", "gds")}
+        return {quantity: count * table.lookup(quantity, l, vgs, vds, vsb) for quantity in ("id", "gm", "gds", "cgg", "cgd", "cdb")}
 
     def _diode(self, table, group, device, current):
-        return _solve(lambda v: self._id(table, group, device, v, v) - current, 0.0, self.vdd - 0.05, device)
+        return solve(lambda v: self._id(table, group, device, v, v) - current, 0.0, self.vdd - 0.05, device)
 
     def line(self):
         """VSG of the PMOS bias line."""
         vgs = self._diode(self.n, "nbias", "MNI", self.ibias)
-        line = _solve(lambda v: self._id(self.n, "nbias", "MNS", vgs, v) - self._id(self.p, "pbias", "MPD", self.vdd - v, self.vdd - v),
+        line = solve(lambda v: self._id(self.n, "nbias", "MNS", vgs, v) - self._id(self.p, "pbias", "MPD", self.vdd - v, self.vdd - v),
                       0.05, self.vdd - 0.05, "the PMOS bias line")
         return self.vdd - line
 
@@ -219,7 +155,7 @@ class Model:
         reference = self._id(self.p, "pbias", "MPD", vsg, vsg)
         edges, currents = [], []
         for source, replica in (("MPL", "MRL"), ("MPM", "MRM"), ("MPH", "MRH")):
-            edge = _solve(lambda v: self._id(self.p, "pbias", source, vsg, self.vdd - v) - self._id(self.n, "tail", replica, v, v),
+            edge = solve(lambda v: self._id(self.p, "pbias", source, vsg, self.vdd - v) - self._id(self.n, "tail", replica, v, v),
                           0.05, self.vdd - 0.05, f"replica {replica}")
             edges.append(edge)
             currents.append(self._id(self.p, "pbias", source, vsg, self.vdd - edge))
@@ -241,13 +177,13 @@ class Model:
             # Far past the root the mirror can pull the drains below the source; the pair then carries nothing.
             return 2 * self._id(self.n, "pair", "M1", self.vref - source, max(gate - source, 0.0), source) - tail
 
-        source = _solve(balance, 0.0, self.vref - 0.01, f"the pair's source at vb = {vb:.4f} V")
+        source = solve(balance, 0.0, self.vref - 0.01, f"the pair's source at vb = {vb:.4f} V")
         tail, gate = branch(source)
         vsg = self.vdd - gate
         pair = self._small(self.n, "pair", "M1", self.vref - source, gate - source, source)
         diode = self._small(self.p, "pmirror", "MPA", vsg, vsg)
         out_a = self._small(self.p, "pmirror", "MPAO", vsg, self.vdd - self.vref)
-        turn_gate = _solve(lambda v: self._id(self.p, "pmirror", "MPBO", vsg, self.vdd - v) - self._id(self.n, "nmirror", "MNC", v, v),
+        turn_gate = solve(lambda v: self._id(self.p, "pmirror", "MPBO", vsg, self.vdd - v) - self._id(self.n, "nmirror", "MNC", v, v),
                            0.05, self.vdd - 0.05, "MNC")
         out_b = self._small(self.p, "pmirror", "MPBO", vsg, self.vdd - turn_gate)
         turn = self._small(self.n, "nmirror", "MNC", turn_gate, turn_gate)
@@ -265,9 +201,16 @@ class Model:
         }
         if replica is not None:
             errors["tail"] = tail / (replica * self.units("tail", "MT") / self.units("tail", "MRM")) - 1
+
+        # Each mirror input node holds the gates on it, the drains into it and the pair's drain, against the
+        # diode's gm; a drain with its far side held counts its gate-drain capacitance once.
+        node_a = diode["cgg"] + out_a["cgg"] + diode["cdb"] + pair["cdb"] + pair["cgd"]
+        node_c = turn["cgg"] + out_c["cgg"] + turn["cdb"] + out_b["cdb"] + out_b["cgd"]
+        poles = (node_a / diode["gm"], node_a / diode["gm"], node_c / turn["gm"])
         return Step(vb, tail, pair["gm"] / 2 * (gain_a + gain_b * gain_c), pair["gm"] / pair["id"],
                     {"p": diode["gm"] / diode["id"], "n": turn["gm"] / turn["id"]},
-                    2 * diode["id"] + out_a["id"] + out_b["id"], out_a["id"] - out_c["id"], source, errors)
+                    2 * diode["id"] + out_a["id"] + out_b["id"], out_a["id"] - out_c["id"], source, errors, poles,
+                    out_a["cdb"] + out_a["cgd"] + out_c["cdb"] + out_c["cgd"])
 
     def predict(self):
         edges, replica, bias_supply, errors = self.bias()
@@ -318,42 +261,24 @@ def offset_sigma(sizes, mismatch, step):
 
 
 # BUDGETS
-@dataclasses.dataclass
-class Miss:
-    budget: str
-    group: str
-    point: Point
-    value: str
-    limit: str
-
-    def __str__(self):
-        return f"budget {self.budget}: group {self.group}: {self.value} at {self.point}, against {self.limit}"
-
-
-def _worst(predictions, figure, sense):
-    """The prediction of the worst figure, the least for sense "min" and the greatest for "max"."""
-    pick = min if sense == "min" else max
-    return pick(predictions, key=figure)
-
-
 def judge(targets, predictions):
     """Every budget that the predictions miss, mirror errors first."""
     misses = []
     for group in ("tail", "pmirror", "nmirror", "pbias", "nbias"):
-        worst = _worst(predictions, lambda one: abs(one.errors[group]), "max")
-        if abs(worst.errors[group]) > targets.mirror_error:
-            misses.append(Miss("mirror_error", group, worst.point, f"{100 * worst.errors[group]:+.2f}%",
+        chosen = worst(predictions, lambda one: abs(one.errors[group]), "max")
+        if abs(chosen.errors[group]) > targets.mirror_error:
+            misses.append(Miss("mirror_error", group, chosen.point, f"{100 * chosen.errors[group]:+.2f}%",
                                f"{100 * targets.mirror_error:g}%"))
-    worst = _worst(predictions, lambda one: one.ratio, "min")
-    if worst.ratio < targets.gm_ratio:
-        misses.append(Miss("gm_ratio", "tail", worst.point, f"{worst.ratio:.4f}", f"at least {targets.gm_ratio:g}"))
-    worst = _worst(predictions, lambda one: one.capacity, "min")
-    if worst.capacity < targets.capacity * targets.peak_iz:
-        misses.append(Miss("capacity", "tail", worst.point, f"m I_mid/k of {1e6 * worst.capacity:.2f} uA",
+    chosen = worst(predictions, lambda one: one.ratio, "min")
+    if chosen.ratio < targets.gm_ratio:
+        misses.append(Miss("gm_ratio", "tail", chosen.point, f"{chosen.ratio:.4f}", f"at least {targets.gm_ratio:g}"))
+    chosen = worst(predictions, lambda one: one.capacity, "min")
+    if chosen.capacity < targets.capacity * targets.peak_iz:
+        misses.append(Miss("capacity", "tail", chosen.point, f"m I_mid/k of {1e6 * chosen.capacity:.2f} uA",
                            f"at least {targets.capacity:g} x {1e6 * targets.peak_iz:g} uA of peak i_z"))
-    worst = _worst(predictions, lambda one: one.supply, "max")
-    if worst.supply > targets.supply:
-        misses.append(Miss("supply", "pmirror", worst.point, f"{1e6 * worst.supply:.2f} uA from VDD at the upper edge",
+    chosen = worst(predictions, lambda one: one.supply, "max")
+    if chosen.supply > targets.supply:
+        misses.append(Miss("supply", "pmirror", chosen.point, f"{1e6 * chosen.supply:.2f} uA from VDD at the upper edge",
                            f"at most {1e6 * targets.supply:g} uA"))
     return misses
 
@@ -382,17 +307,16 @@ def judge_offset(targets, sizes, mismatch, predictions):
     if typical is None:
         raise SizeError(f"the offset is predicted at {TYPICAL}, which the points leave out")
     sigma = offset_sigma(sizes, mismatch, typical.middle)
-    worst = _worst(predictions, lambda one: abs(one.middle.offset / one.middle.gm), "max")
-    systematic = worst.middle.offset / worst.middle.gm
+    chosen = worst(predictions, lambda one: abs(one.middle.offset / one.middle.gm), "max")
+    systematic = chosen.middle.offset / chosen.middle.gm
     miss = None
     if targets.offset == "size" and max(sigma, abs(systematic)) > targets.offset_sigma:
         value = f"sigma(v_os) {1e3 * sigma:.3f} mV, systematic {1e3 * systematic:+.3f} mV"
-        miss = Miss("offset", "pair", worst.point if abs(systematic) > sigma else typical.point, value,
+        miss = Miss("offset", "pair", chosen.point if abs(systematic) > sigma else typical.point, value,
                     f"at most {1e3 * targets.offset_sigma:g} mV each")
-    return sigma, systematic, worst.point, miss
+    return sigma, systematic, chosen.point, miss
 
 # GROUPS
-UNIT = luts.FULL.width  # um
 MIRROR_INPUT = 2  # units of each PMOS mirror input
 MIDDLE_REPLICA = 2  # units of the middle replica and of its source
 BIAS_INPUT = 2  # units of the IBIAS diode
@@ -491,13 +415,6 @@ def groups(targets, tables, choice):
 
 
 # SEARCH
-def extremes(targets):
-    """Every corner at the outer supplies and temperatures, where the budgets are worst."""
-    return [point for point in points(targets)
-            if point.vdd in (min(targets.supplies), max(targets.supplies))
-            and point.temperature in (min(targets.temperatures), max(targets.temperatures))]
-
-
 @dataclasses.dataclass
 class Result:
     sizes: CellSizes
@@ -525,7 +442,7 @@ def size(targets, tables, mismatch, log=None):
         spread = None
         if not misses:
             spread = window_sigma(sizes, tables, mismatch, targets, predictions)
-            miss = judge_window(targets, _worst(predictions, lambda one: one.ratio, "min"), spread)
+            miss = judge_window(targets, worst(predictions, lambda one: one.ratio, "min"), spread)
             misses = [miss] if miss else []
         k, m = choice.k(targets), choice.m(targets)
         summary = (f"k {k}, m {m}, replicas x{choice.s(targets)}, lengths " + " ".join(f"{group.name} {group.l:g}" for group in sizes.groups)
@@ -565,78 +482,56 @@ def size(targets, tables, mismatch, log=None):
 
 
 # OUTPUT
-HEADER = "# Written by filmek size from {targets}; do not edit, run make sizes.\n"
-
-
-def _group_lines(cell, entry):
-    lines = [f"[[{cell}.group]]"]
-    lines += [f"{key} = {tomlfile.value(value)}" for key, value in entry.items()]
-    return lines + [""]
-
-
-def _figure(value, digits=4):
-    return float(f"{value:.{digits}g}")
-
-
 def figures(targets, result):
     """The predicted figures beside the sizes, each with its worst point."""
     predictions = result.predictions
 
-    def worst(figure, sense):
-        one = _worst(predictions, figure, sense)
+    def worst_of(chosen, sense):
+        one = worst(predictions, chosen, sense)
         return one, str(one.point)
 
-    ratio, ratio_at = worst(lambda one: one.ratio, "min")
-    capacity, capacity_at = worst(lambda one: one.capacity, "min")
-    supply, supply_at = worst(lambda one: one.supply, "max")
+    ratio, ratio_at = worst_of(lambda one: one.ratio, "min")
+    capacity, capacity_at = worst_of(lambda one: one.capacity, "min")
+    supply, supply_at = worst_of(lambda one: one.supply, "max")
     middle = [one.middle.tail for one in predictions]
     slopes = {}
     for temperature in targets.temperatures:
         chosen = [one for one in predictions if one.point.temperature == temperature]
         values = [math.log(one.steps[-1].gm / one.steps[0].gm) / (one.edges[2] - one.edges[0]) for one in chosen]
-        slopes[f"{temperature:g}"] = [_figure(min(values), 3), _figure(max(values), 3)]
+        slopes[f"{temperature:g}"] = [figure(min(values), 3), figure(max(values), 3)]
     null = abs(result.systematic) + targets.null_range * result.sigma
     found = {
         "k": str(result.k),
         "m": result.m,
-        "i_mid_ua": [_figure(1e6 * min(middle)), _figure(1e6 * max(middle))],
-        "gm_ratio_least": _figure(ratio.ratio),
+        "i_mid_ua": [figure(1e6 * min(middle)), figure(1e6 * max(middle))],
+        "gm_ratio_least": figure(ratio.ratio),
         "gm_ratio_at": ratio_at,
         "replica_scale": result.choice.s(targets),
-        "gm_ratio_sigma_pct": _figure(100 * result.window_sigma, 3),
-        "gm_ratio_mc_least": _figure(ratio.ratio * math.exp(-targets.mismatch_sigmas * result.window_sigma)),
-        "capacity_ua_least": _figure(1e6 * capacity.capacity),
+        "gm_ratio_sigma_pct": figure(100 * result.window_sigma, 3),
+        "gm_ratio_mc_least": figure(ratio.ratio * math.exp(-targets.mismatch_sigmas * result.window_sigma)),
+        "capacity_ua_least": figure(1e6 * capacity.capacity),
         "capacity_at": capacity_at,
-        "supply_ua_greatest": _figure(1e6 * supply.supply),
+        "supply_ua_greatest": figure(1e6 * supply.supply),
         "supply_at": supply_at,
-        "gm_us_range": [_figure(1e6 * min(one.steps[0].gm for one in predictions)),
-                        _figure(1e6 * max(one.steps[-1].gm for one in predictions))],
+        "gm_us_range": [figure(1e6 * min(one.steps[0].gm for one in predictions)),
+                        figure(1e6 * max(one.steps[-1].gm for one in predictions))],
         "s_per_v": slopes,
-        "offset_sigma_mv": _figure(1e3 * result.sigma, 3),
-        "offset_systematic_mv": _figure(1e3 * result.systematic, 3),
+        "offset_sigma_mv": figure(1e3 * result.sigma, 3),
+        "offset_systematic_mv": figure(1e3 * result.systematic, 3),
         "offset_systematic_at": str(result.systematic_point),
         "offset_plan": targets.offset,
     }
     if targets.offset == "null":
-        found["null_range_mv"] = _figure(1e3 * null, 3)
+        found["null_range_mv"] = figure(1e3 * null, 3)
     return found
 
 
-def sizes_text(targets, result, source):
-    lines = [HEADER.format(targets=source).rstrip()]
-    for cell, entry in targets.fixed.items():
-        lines += ["", f"[{cell}]"]
-        lines += [f"{key} = {tomlfile.value(value)}" for key, value in entry.items() if key != "group"]
-        lines.append("")
-        for group in entry["group"]:
-            lines += _group_lines(cell, group)
-    lines += ["", "[ota]", f'note = "sized by filmek size: k = {result.k}, m = {result.m}"', ""]
+def lines(targets, result):
+    """The [ota] section of sizes.toml."""
+    found = ["[ota]", f'note = "sized by filmek size: k = {result.k}, m = {result.m}"', ""]
     for group in result.sizes.groups:
-        lines += _group_lines("ota", {"name": group.name, "kind": group.kind, "w": group.w, "l": group.l,
-                                      "rail": group.rail, "members": dict(group.members)})
-    lines.append("[ota.predicted]")
-    lines += [f"{key} = {tomlfile.value(value)}" for key, value in figures(targets, result).items()]
-    return "\n".join(lines).rstrip() + "\n"
+        found += group_lines("ota", group)
+    return found + table_lines("ota.predicted", figures(targets, result))
 
 
 PREDICTED = ("corner", "vdd", "temp", "step", "vb_v", "itail_ua", "gm_us", "pair_gmid")
@@ -649,11 +544,3 @@ def predicted_text(predictions):
             lines.append(f"{one.point.corner},{one.point.vdd:g},{one.point.temperature:g},{index},{step.vb:.6f},"
                          f"{1e6 * step.tail:.6g},{1e6 * step.gm:.6g},{step.pair_gmid:.4f}")
     return "\n".join(lines) + "\n"
-
-
-def write(targets, result, folder, source):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sizes.toml").write_text(sizes_text(targets, result, source))
-    (folder / "predicted.csv").write_text(predicted_text(result.predictions))
-    return folder / "sizes.toml", folder / "predicted.csv"

@@ -6,11 +6,11 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the lookup tables and the mismatch fit where they are missing or older than their code, sizes the OTA, writes the netlists and layouts, and runs sign-off |
+| `make` | builds the lookup tables and the mismatch fit where they are missing or older than their code, sizes the OTA and the conveyor, writes the netlists and layouts, and runs sign-off |
 | `make test` | runs the unit tests |
 | `make luts` | builds the lookup tables and the mismatch fit into build/luts afresh |
 | `make cases` | rewrites the small table of the unit tests in tests/cases/luts |
-| `make size` | sizes the OTA from the tables and the targets into build/filmek (sizes.toml and predicted.csv) |
+| `make size` | sizes the OTA and the conveyor from the tables and the targets into build/filmek (sizes.toml and predicted.csv) |
 | `make sizes` | runs `make size` and copies its sizes.toml over designs/memcap/sizes.toml; sign-off holds the two equal |
 | `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
@@ -26,7 +26,7 @@ A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by
 
 ## Sizer
 
-`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, judges the budgets (mirror copy error, G ratio over the window, output capacity, supply current at the upper edge, and the G ratio over mismatch), and applies each miss's remedy in turn: a longer mirror, the next k, more tail units, the next m or larger replicas. A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures.
+`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, judges the budgets (mirror copy error, G ratio over the window, output capacity, supply current at the upper edge, and the G ratio over mismatch), and applies each miss's remedy in turn: a longer mirror, the next k, more tail units, the next m or larger replicas. A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures. The conveyor stage (filmek/size/conveyor.py) finds the conveyor's operating point from the tables, builds its small-signal network with the tiler's wiring on every net, and solves it for r_x, the lag of x behind z, the peak of the follower's gain, the copies' errors and delay, and sigma(alpha_p) from the mismatch fit. It takes the candidate of least lag that meets the binding budgets, and writes the budgets that it is allowed only to report (targets.toml, `reported`) beside the sizes when they are missed. The pole model of the port loop (filmek/size/loop.py) joins the two stages: it gives C_P for 45 degrees with the state at the upper edge and the pinch at both edges at every point.
 
 ## Status
 
@@ -51,7 +51,7 @@ The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
 | Path | Contents |
 |---|---|
 | filmek/ | the tool, run as `python3 -m filmek` |
-| designs/memcap/targets.toml | the OTA's budgets and candidates, and the conveyor's sizes, chosen ahead of the sizer and carried through |
+| designs/memcap/targets.toml | the budgets and candidates of the OTA and the conveyor, and the port loop's targets |
 | designs/memcap/sizes.toml | device sizes, written by `make sizes` |
 | cells/ | netlists written by `make cells` and committed |
 | benches/ | ngspice testbenches |

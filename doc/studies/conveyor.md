@@ -35,7 +35,25 @@ A class-AB variant was also tried. In it, MNX/MNW are driven from node a through
 
 Neither the variant nor these runs were kept, so its figures cannot be reproduced from the repository. They stand here as the record of the first attempt at the r_x budget.
 
-We kept the simpler cell. The class-AB drive is the most promising route to the r_x budget, once the tiler places rows by connectivity, which would shorten those nets.
+We kept the simpler cell. The tiler now places rows by connectivity, which shortens the follower's gate node and x to about a fifth of their earlier spine length, so the class-AB drive can be tried again on the new placement.
+
+## Sized by FILMEK
+
+The conveyor is now sized by the sizer's conveyor stage (filmek/size/conveyor.py) and no longer chosen by hand. The stage finds the operating point of every branch from the tables, builds the small-signal network of all devices with the wiring of the tiler's plan at 0.1 fF/um, and solves it for r_x, the lag of v_x behind v_z at 1 MHz, the peak of |v_x/v_z| from 1 kHz to 1 GHz, the error and delay of each copy, and the supply. sigma(alpha_p) comes from the mismatch fit, with each output device's small-signal gm moving by dbeta/beta - (dgm/dVGS)/gm dVT.
+
+Against ngspice on the schematic, the network gave r_x within 1 to 6%, the peak within 2% and alpha_p at 1 MHz within 0.03% at five points (ss, 3.0 V, 125 C; ss, 3.6 V, -40 C; ff at both; tt), and sigma(alpha_p) of 0.47%, 0.68% and 1.29% for the 4/4, 4/3 and 8/2 rows of the matching run above (0.49%, 0.69% and 1.27% measured).
+
+The topology keeps the two-stage follower and gains three changes. The wn output is cascoded (MNNC, MPNC), MND has a cascode of its own (MNDC) so that it stands at MNN's drain voltage, and the cascode bias diodes are 4/8 um units, which the tables cover, in place of the 1 um wide ones. The sizer searches the output row's length and units, the error amplifier's pair and tail, RZ and MCC, and takes the least lag that meets the peak, copy delay, sigma(alpha_p) and supply budgets at the slow and fast corners at the extreme supplies and temperatures, then checks it at all 45 points.
+
+## Attempts at the delay budget
+
+| Attempt | What was tried | Best worst r_x with the peak within 1.3 | Why it stopped |
+|---|---|---|---|
+| 1 | class-AB drive of MNX/MNW through a coupling capacitor (first round, figures above) | 55 to 193 Ohm extracted | peak 1.6 to 2.2 from 100 to 180 fF on the inner nodes |
+| 2 | class-A resize on the schematic outside the project (architecture, Budgets) | 70 to 172 Ohm | sigma(alpha_p) 0.78% and alpha_p 1.024 at 1 kHz; not reproduced here |
+| 3 | the sizer's search over 108 class-A candidates (output row 2/4/6 units at L = 2, 3 and 4 um, 10 and 20 uA branches, pair 8 or 16, tail 60 to 100 uA, RZ 1.5 to 6 um, MCC 4 to 14), predicted at the four hard points | 404 Ohm (lag 4.2 ns) at 20 uA, with a copy error of 5.5% at 1 kHz; 642 Ohm at 10 uA | the peak at ff, 3.0 V, 125 C |
+
+The search shows why the class-A follower stops. Its loop has two integrators, node a with MCC and x with C1, and the zero of RZ. The peak of such a loop is set by the ratio of its unity-gain frequency to the zero, RZ sqrt(gm1 gm_o MCC/C1), and that ratio is least where the transconductances are least and RZ is lowest, at ff with low passives at 125 C. r_x is highest where the transconductances are least, at ss, 3.0 V, 125 C. The xhigh poly resistor has almost no temperature coefficient (3.44 to 3.47 kOhm a 0.5 um unit from -40 to 125 C), while gm1 gm_o falls by about 2.5 times from -40 to 125 C, so one RZ cannot hold the peak at the hot corner and a low r_x at the same time. A zero resistor that tracks 1/gm (a triode MOS biased from a replica of the output device) or the class-AB drive with the tiler's connectivity placement are the next attempts. The lag row (2 ns) stays in pending with its best figure.
 
 ## Crossings
 
