@@ -8,7 +8,7 @@ The OTA is the first stage of the VDCC. It drives i_z = G (v_p - v_n) into z, an
 - **Output.** M1 drains into the diode MPA, which MPAO copies into z with a ratio m = 2. M2 drains into MPB, whose copy MPBO is turned by MNC/MNCO and sunk from z. The PMOS mirrors are at L = 3 um, for a copy error within 5% at every point.
 - **Window.** IBIAS (10 uA) enters MNI and is copied by MNS into the PMOS line MPD. MPL, MPM and MPH copy the line into the diode replicas MRL, MRM and MRH of the tail, whose current densities are in the ratio 1 : 2 : 4. Their gates are vbl, vb0 and vbh, the lower edge I_mid/k, the middle I_mid and the upper edge k I_mid of the tail current, with k = 2. The replicas are sized so that the G ratio over the window holds at three sigma of mismatch.
 
-The device table, written from the sizes, is the document OTA devices. The cell holds 163 unit fingers and 12 dummies in 6 rows, and measures 187.16 x 64.01 um. The OTA study covers the sizing, the accuracy of the prediction, the slope and the open points.
+The device table, written from the sizes, is the document OTA devices. The cell holds 163 unit fingers and 12 dummies in 6 rows, and measures 184.36 x 64.01 um (11801 um2 since the rows are placed by connectivity). The OTA study covers the sizing, the accuracy of the prediction, the slope and the open points.
 
 ## Ports
 
