@@ -39,7 +39,7 @@ We kept the simpler cell. The tiler now places rows by connectivity, which short
 
 ## Sized by FILMEK
 
-The conveyor is now sized by the sizer's conveyor stage (filmek/size/conveyor.py) and no longer chosen by hand. The stage finds the operating point of every branch from the tables, builds the small-signal network of all devices with the wiring of the tiler's plan at 0.1 fF/um, and solves it for r_x, the lag of v_x behind v_z at 1 MHz, the peak of |v_x/v_z| from 1 kHz to 1 GHz, the error and delay of each copy, and the supply. sigma(alpha_p) comes from the mismatch fit, with each output device's small-signal gm moving by dbeta/beta - (dgm/dVGS)/gm dVT.
+The conveyor is now sized by the sizer's conveyor stage (filmek/size/conveyor.py), and its sizes are no longer carried unchanged from targets.toml. The stage finds the operating point of every branch from the tables, builds the small-signal network of all devices with the wiring of the tiler's plan at 0.1 fF/um, and solves it for r_x, the lag of v_x behind v_z at 1 MHz, the peak of |v_x/v_z| from 1 kHz to 1 GHz, the error and delay of each copy, and the supply. sigma(alpha_p) comes from the mismatch fit, with each output device's small-signal gm moving by dbeta/beta - (dgm/dVGS)/gm dVT.
 
 Against ngspice on the schematic, the network gave r_x within 1 to 6%, the peak within 2% and alpha_p at 1 MHz within 0.03% at five points (ss, 3.0 V, 125 C; ss, 3.6 V, -40 C; ff at both; tt), and sigma(alpha_p) of 0.47%, 0.68% and 1.29% for the 4/4, 4/3 and 8/2 rows of the matching run above (0.49%, 0.69% and 1.27% measured).
 
