@@ -60,14 +60,6 @@ XM1_5 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM1_6 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM1_7 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM1_8 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_9 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_10 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_11 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_12 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_13 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_14 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_15 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM1_16 a z tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_1 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_2 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_3 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
@@ -76,14 +68,6 @@ XM2_5 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_6 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_7 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_8 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_9 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_10 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_11 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_12 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_13 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_14 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_15 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XM2_16 m x tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 Xpair_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 Xpload_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
 XMLA_1 m m VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2

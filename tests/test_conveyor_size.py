@@ -36,7 +36,7 @@ def test_targets_are_read_in_their_units(targets):
     assert (targets.ibias, targets.c1, targets.rx) == pytest.approx((10e-6, 10e-12, 100.0), rel=1e-12, abs=0)
     assert (targets.lag, targets.mirror_delay) == pytest.approx((2e-9, 0.3e-9), rel=1e-12, abs=0)
     assert (targets.alpha_error, targets.alpha_sigma) == pytest.approx((0.01, 0.009), rel=1e-12, abs=0)
-    assert (targets.supply, targets.wire) == pytest.approx((150e-6, 0.1e-15), rel=1e-12, abs=0)
+    assert (targets.supply, targets.wire, targets.junction) == pytest.approx((150e-6, 0.2e-15, 2e-15), rel=1e-12, abs=0)
     assert targets.peak == 1.3 and targets.reported == ("rx", "lag", "alpha_error")
     assert targets.lengths["nwn"] == 4.0 and targets.pout_units == (4, 8) and targets.mcc_units == (6, 8, 11, 14)
 
@@ -53,7 +53,7 @@ def test_candidates_are_tried_least_first():
 
 
 SCALARS = ("ibias_ua", "c1_pf", "rx_ohm", "lag_ns", "mirror_delay_ns", "peak", "alpha_error_pct", "alpha_sigma_pct",
-           "supply_ua", "wire_ff_per_um")
+           "supply_ua", "wire_ff_per_um", "junction_ff")
 LISTS = ("pout_lengths", "pout_units", "branch_units", "pair_units", "tail_units", "rz_lengths", "mcc_units")
 
 

@@ -36,6 +36,7 @@ class Targets:
     alpha_sigma: float  # sigma(alpha_p) from mismatch
     supply: float  # A from VDD, IBIAS apart
     wire: float  # F/um of routed metal
+    junction: float  # F of the drain or source diffusion of one unit finger, which the tables leave out
     lengths: dict  # fixed lengths by group, um
     pout_lengths: tuple
     pout_units: tuple
@@ -76,6 +77,7 @@ def read_targets(table, path):
         alpha_sigma=1e-2 * positive(conveyor, "alpha_sigma_pct", where),
         supply=1e-6 * positive(conveyor, "supply_ua", where),
         wire=1e-15 * positive(conveyor, "wire_ff_per_um", where),
+        junction=1e-15 * positive(conveyor, "junction_ff", where),
         lengths={group: positive(lengths, group, f"{where} lengths") for group in FIXED},
         pout_lengths=candidates(grid, "pout_lengths", within),
         pout_units=candidates(grid, "pout_units", within, int),
@@ -294,6 +296,9 @@ class Model:
             if self.group[name].kind == "res" or name == "MCC":
                 continue
             network.transistor({terminal: device.net(terminal) for terminal in "dgsb"}, self.small(name, bias))
+            units = self.group[name].members[name]
+            for terminal in "ds":
+                network.capacitance(device.net(terminal), device.net("b"), units * self.targets.junction)
         network.capacitance("x", "VSS", self.targets.c1)
         for net, length in self.wiring.items():
             network.capacitance(net, "VSS", self.targets.wire * length)
@@ -467,7 +472,7 @@ def predict(sizes, tables, resistors, targets, chosen, kit=None):
 
 
 def size(targets, tables, resistors, mismatch, log=None, kit=None):
-    """The conveyor of least worst r_x among the candidates that meet every other budget at all points."""
+    """The conveyor of least worst lag among the candidates that meet every binding budget at all points."""
     attempts = []
 
     def note(line):

@@ -36,7 +36,8 @@ peak = 1.3
 alpha_error_pct = 1.0
 alpha_sigma_pct = 0.9
 supply_ua = 150.0
-wire_ff_per_um = 0.1
+wire_ff_per_um = 0.2
+junction_ff = 2.0
 
 [conveyor.lengths]
 ntail = 2.0

@@ -17,8 +17,8 @@
 | MNDC | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 2 | ncas | d dn, g ncas, s nd, b VSS |
 | MNNC | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 2 | ncas | d wn, g ncas, s nn, b VSS |
 | MNQ | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 8 | 1 | nweak | d ncas, g ncas, s VSS, b VSS |
-| M1 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 16 | pair | d a, g z, s tail, b VSS |
-| M2 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 16 | pair | d m, g x, s tail, b VSS |
+| M1 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 8 | pair | d a, g z, s tail, b VSS |
+| M2 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 1 | 8 | pair | d m, g x, s tail, b VSS |
 | MLA | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 2 | 2 | pload | d m, g m, s VDD, b VDD |
 | MLB | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 2 | 2 | pload | d a, g m, s VDD, b VDD |
 | MCC | sky130_fd_pr__nfet_g5v0d10v5 | 10 | 10 | 14 | ccomp | d VSS, g r, s VSS, b VSS |

@@ -52,6 +52,7 @@ The topology keeps the two-stage follower and gains three changes. The wn output
 | 1 | class-AB drive of MNX/MNW through a coupling capacitor (first round, figures above) | 55 to 193 Ohm extracted | peak 1.6 to 2.2 from 100 to 180 fF on the inner nodes |
 | 2 | class-A resize on the schematic outside the project (architecture, Budgets) | 70 to 172 Ohm | sigma(alpha_p) 0.78% and alpha_p 1.024 at 1 kHz; not reproduced here |
 | 3 | the conveyor model over 108 class-A combinations (output row of 2, 4 or 6 units at L = 2, 3 and 4 um, 10 and 20 uA branches, pair 8 or 16, tail 60 to 100 uA), those within sigma(alpha_p) and the supply each with RZ of 1.5 to 6 um and MCC of 4 to 14 units, predicted at the four hard points | 404 Ohm (lag 4.2 ns) at 20 uA, with a copy error of 5.5% at 1 kHz; 642 Ohm at 10 uA | the peak at ff, 3.0 V, 125 C |
+| 4 | RZ replaced by a triode PMOS whose gate sits one diode drop below a replica of node a, so that its resistance tracks 1/gm of a 4/8 um PMOS at 5 uA (schematic, outside the sizer, seven points, output row 4 x 4/3 um) | 193 to 624 Ohm with MCC 11, peak up to 1.53 at sf, 3.0 V, 125 C; 247 to 443 Ohm at four times the resistance, with peaks of 3 to 5.6 | the larger resistance puts its pole with node a's gates below the crossover, and the slow PMOS corner moves the resistor the wrong way |
 | 3, as built | the sizer's own candidates (targets.toml), checked at all 45 points and extracted (sign-off run of commit 9474eff) | 676 Ohm extracted (656 predicted), lag 4.53%, peak 1.41 at ss, -40 C, 3.6 V (1.258 predicted) | as above; the peak reads 0.15 higher extracted than predicted |
 
 The search shows why the class-A follower stops. Its loop has two integrators, node a with MCC and x with C1, and the zero of RZ. The peak of such a loop is set by the ratio of its unity-gain frequency to the zero, RZ sqrt(gm1 gm_o MCC/C1), and that ratio is least where the transconductances are least and RZ is lowest, at ff with low passives at 125 C. r_x is highest where the transconductances are least, at ss, 3.0 V, 125 C. The xhigh poly resistor has almost no temperature coefficient (3.44 to 3.47 kOhm a 0.5 um unit from -40 to 125 C), while gm1 gm_o falls by about 2.5 times from -40 to 125 C, so one RZ cannot hold the peak at the hot corner and a low r_x at the same time. A zero resistor that tracks 1/gm (a triode MOS biased from a replica of the output device) or the class-AB drive with the tiler's connectivity placement are the next attempts. The lag row (2 ns) stays in pending with its best figure.
