@@ -30,7 +30,7 @@ A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by
 
 ## Status
 
-The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The OTA meets its G ratio and prediction rows, and the conveyor its alpha_p and alpha_n rows. The conveyor misses its r_x, lag and peaking budgets (the conveyor datasheet gives the figures and the run that made them, and the conveyor study the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The OTA meets its G ratio and prediction rows, and the conveyor its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the conveyor datasheet gives the figures and the run that made them, and the conveyor study the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 

@@ -36,31 +36,32 @@ The sizes are written by the sizer (filmek size), and the device table, written 
 
 ## Figures
 
-All figures come from the sign-off run of commit 9474eff (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), whose verdict was SIGNOFF FAIL only because conveyor_peak was not yet on the pending list; it stands there now. The run covers the 45 points of tt, ss (high R and C), ff (low R and C), sf and fs at 3.0, 3.3 and 3.6 V and -40, 27 and 125 C, and 40 mismatch samples at tt, 3.3 V, 27 C. Its values are kept in doc/runs/signoff-9474eff.csv. The testbench is benches/tracking.sp. wp is held at VREF and at VREF +/- 0.1 V, with wn opposite. The predicted column is the sizer's (sizes.toml, conveyor.predicted).
+All figures come from the sign-off run of commit 2b846b8 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only, verdict SIGNOFF OPEN). The run covers the 45 points of tt, ss (high R and C), ff (low R and C), sf and fs at 3.0, 3.3 and 3.6 V and -40, 27 and 125 C, and 40 mismatch samples at tt, 3.3 V, 27 C. Its values are kept in doc/runs/signoff-2b846b8.csv. The testbench is benches/tracking.sp. wp is held at VREF and at VREF +/- 0.1 V, with wn opposite. The predicted column is the sizer's (sizes.toml, conveyor.predicted), and tests/test_signed_off.py holds it against the run.
 
 | Figure | Limit | Worst | Predicted | Where | Status |
 |---|---|---|---|---|---|
-| alpha_p, least, 1 kHz to 1 MHz | at least 0.95 | 1.0121 | | sf, 125 C, 3.6 V | met |
-| alpha_p, greatest, 1 kHz to 1 MHz | at most 1.05 | 1.0218 | 1.0202 | fs, -40 C, 3.0 V | met |
-| alpha_p, least and greatest, 40 samples | 0.95 to 1.05 | 0.9968 and 1.0335 | | samples 15 and 22 | met |
-| sigma(alpha_p), 40 samples | 0.9% (budget) | 0.72% | 0.68% | tt, 3.3 V, 27 C | met |
-| alpha_n, 1 kHz to 1 MHz (own) | 0.95 to 1.05 | 0.9997 to 1.0147 | | fs, -40 C, 3.0 V and sf, 125 C, 3.0 V | met |
-| alpha_n, 40 samples (own) | 0.95 to 1.05 | 0.9806 to 1.0339 | | samples 1 and 32 | met |
-| phase of either copy, 1 kHz to 1 MHz (own) | at most 90 degrees | 7.55 degrees | | fs, -40 C, 3.0 V | met |
-| r_x at 1 MHz with 10 pF at x (own) | at most 100 Ohm | 257 to 676 Ohm | 252 to 656 Ohm | ss, 125 C, 3.0 V | missed, pending |
-| lag of v_x behind v_z at 1 MHz (own) | at most 1.26% (2 ns) | 1.66 to 4.53% | up to 4.38% | ss, 125 C, 3.0 V | missed, pending |
-| peak of \|v_x/v_z\|, 1 kHz to 1 GHz (own) | at most 1.3 | 1.20 to 1.41, 8 of 45 points above | up to 1.258 | ss, -40 C, 3.6 V | missed, pending |
-| supply current from VDD, IBIAS apart | 150 uA (budget) | 131.0 to 135.1 uA | 135.1 uA | | met |
+| alpha_p, least, 1 kHz to 1 MHz | at least 0.95 | 1.0077 | | sf, 125 C, 3.6 V | met |
+| alpha_p, greatest, 1 kHz to 1 MHz | at most 1.05 | 1.0172 | 1.0191 | fs, -40 C, 3.0 V | met |
+| alpha_p, least and greatest, 40 samples | 0.95 to 1.05 | 0.9935 and 1.0290 | | samples 13 and 30 | met |
+| sigma(alpha_p), 40 samples | 0.9% (budget) | 0.76% | 0.68% | tt, 3.3 V, 27 C | met |
+| systematic alpha_p error | 1% (budget) | 1.72% | 1.91% | fs, -40 C, 3.0 V | missed, reported |
+| alpha_n, 1 kHz to 1 MHz (own) | 0.95 to 1.05 | 0.9949 to 1.0103 | | fs, -40 C, 3.0 V and sf, 125 C, 3.0 V | met |
+| alpha_n, 40 samples (own) | 0.95 to 1.05 | 0.9788 to 1.0257 | | samples 28 and 24 | met |
+| phase of either copy, 1 kHz to 1 MHz (own) | at most 90 degrees | 7.59 degrees | | fs, -40 C, 3.0 V | met |
+| r_x at 1 MHz with 10 pF at x (own) | at most 100 Ohm | 317 to 832 Ohm | 311 to 812 Ohm | ss, 125 C, 3.0 V | missed, pending |
+| lag of v_x behind v_z at 1 MHz (own) | at most 1.26% (2 ns) | 2.07 to 5.65% | up to 5.51% | ss, 125 C, 3.0 V | missed, pending |
+| peak of \|v_x/v_z\|, 1 kHz to 1 GHz (own) | at most 1.3 | 1.179 to 1.299 | up to 1.297 | ff, 125 C, 3.0 V | met |
+| supply current from VDD, IBIAS apart | 150 uA (budget) | 130.6 to 134.9 uA | 134.9 uA | sf, 125 C, 3.6 V | met |
 | wn offset at rest, no mismatch | 1 nA (stretch) | 122 to 397 nA | 397 nA | fs, -40 C, 3.6 V | missed |
 | cell area | none set | 28974 um2 (198.49 x 145.97 um) | | | measured |
 
-Before the sizer took the conveyor, r_x was 215 to 586 Ohm and the peak 1.33 to 1.53 (sign-off run of commit 705aedf, doc/runs/signoff-705aedf.csv), at 126.9 to 130.5 uA and 22233 um2. The sizer's peak reads low against extraction by up to 0.15, so its wiring estimate of 0.1 fF/um misses some of the layout's capacitance on node a or r. The wn cascode did not lower the wn offset at rest, which comes from the two mirror chains that set MPN's and MNN's currents, not from their drain voltages.
+Before the sizer took the conveyor, r_x was 215 to 586 Ohm and the peak 1.33 to 1.53 (sign-off run of commit 705aedf, doc/runs/signoff-705aedf.csv), at 126.9 to 130.5 uA and 22233 um2. The first sizing (commit 9474eff, pair of 16 units, doc/runs/signoff-9474eff.csv) reached 257 to 676 Ohm, but its peak was 1.20 to 1.41, above 1.3 at 8 of 45 points: the sizer's network then held 0.1 fF/um of wiring and no diffusion capacitance. With 0.2 fF/um (0.17 to 0.29 fF/um on that extraction's nets) and 2 fF of diffusion a unit finger terminal the sizer took the pair of 8 units, and its peak now reads within 0.002 of extraction. The peak's margin is 0.001. The wn cascode did not lower the wn offset at rest, which comes from the two mirror chains that set MPN's and MNN's currents, not from their drain voltages.
 
 The rows marked own are the project's, with the alpha_p limits for alpha_n. The phase rows fail a copy of the wrong sense, which would read 180 degrees. The phases are largest at the bottom of the band, where the conductance at x turns the copies by a few degrees against i_x. The fault mirror_b (MPW one unit short) fails alpha_p_min in the same run, and the fault check catches it.
 
 ### Stretch rows and budgets
 
-The stretch rows of the run of commit 705aedf and their notes below describe the earlier sizes; the run of commit 9474eff gave alpha_p within 1.0121 to 1.0269 to 10 MHz (12 points), alpha_n down to 0.923 at 10 MHz, the lowest frequency with alpha_p in 0.95 to 1.05 at 316 to 501 Hz, wp and wn offsets at rest over 40 samples of up to 810 nA and 986 nA, and x within 4.19 mV of VREF after the supply ramp.
+The stretch rows of the run of commit 705aedf and their notes below describe the earlier sizes; the run of commit 2b846b8 gave alpha_p within 1.0078 to 1.0164 to 10 MHz (12 points), alpha_n down to 0.915 at 10 MHz, the lowest frequency with alpha_p in 0.95 to 1.05 at 316 to 501 Hz, wp and wn offsets at rest over 40 samples of up to 641 nA and 841 nA, and x within 4.97 mV of VREF after the supply ramp, against 5 mV.
 
 - Below 1 kHz, alpha_p climbs because the conductance left at x becomes comparable with the 10 pF of C1. The figure is the lowest point of a 20-point-a-decade sweep down to which alpha_p stays inside, so it reads up to 12% high.
 - The systematic alpha_p error comes from the capacitance at x outside C1 (the M2 gate, the cascode drains and about 40 fF of wiring), which MPX charges and MPW copies. It does not threaten the alpha_p rows.
