@@ -22,6 +22,13 @@ def positive(table, key, where):
     return float(value)
 
 
+def choice(table, key, where, allowed):
+    value = table.get(key)
+    if value not in allowed:
+        raise SizeError(f"{where}: {key} must be " + " or ".join(f'"{word}"' for word in allowed) + f", not {value!r}")
+    return value
+
+
 def candidates(table, key, where, kind=float):
     values = table.get(key)
     if not isinstance(values, list) or not values:

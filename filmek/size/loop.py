@@ -4,7 +4,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .core import Miss, SizeError, figure, positive, section, worst
+from .core import Miss, SizeError, choice, figure, positive, section, worst
 
 FREQUENCY = 1e6  # Hz, of the pinch
 MARGIN_BAND = (1e4, 1e10)  # Hz, where the crossover is sought
@@ -27,9 +27,7 @@ class Targets:
 def read_targets(table, path):
     loop = section(table, "loop", path)
     where = f"{path} [loop]"
-    plan = loop.get("pinch_plan")
-    if plan not in ("budget", "report"):
-        raise SizeError(f"{where}: pinch_plan must be \"budget\" or \"report\", not {plan!r}")
+    plan = choice(loop, "pinch_plan", where, ("budget", "report"))
     return Targets(
         r_el=1e3 * positive(loop, "r_el_kohm", where),
         c_a=1e-12 * positive(loop, "c_a_pf", where),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import luts, tomlfile
 from ..design import CellSizes, Group
-from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, candidates, extremes, figure, group_lines, points, positive, section,
+from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, candidates, choice, extremes, figure, group_lines, points, positive, section,
                    solve, table_lines, worst)
 
 STEPS = 5  # state steps over the window: lower edge, quarter, middle, three quarters, upper edge
@@ -47,9 +47,7 @@ def load_targets(path):
 def read_targets(table, path):
     ota = section(table, "ota", path)
     where = f"{path} [ota]"
-    offset = ota.get("offset")
-    if offset not in ("size", "null"):
-        raise SizeError(f"{where}: offset must be \"size\" or \"null\", not {offset!r}")
+    offset = choice(ota, "offset", where, ("size", "null"))
     weak = positive(ota, "weak", where)
     if weak >= 1:
         raise SizeError(f"{where}: weak is a fraction of the plateau, below 1, not {weak}")
