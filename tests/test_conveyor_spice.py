@@ -25,13 +25,6 @@ PASSIVES = {"tt": "nom", "ss": "high"}  # as the resistor table was run
 RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high"}
 
 FIGURES = [("rx_ohm", 0.10), ("lag_pct", 0.10), ("gamma_peak", 0.03), ("idd_ua", 0.03)]
-WIDTH = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="filmek/size/conveyor.py Model.current and Model.small look the tables up without the group's w, so an "
-           "8 um finger counts as one 4 um unit; MPX and MPW are modelled at half their width and r_x and the lag "
-           "come out about 50% high")
-WIDE_FIGURES = [pytest.param(figure, tolerance, marks=WIDTH) if figure in ("rx_ohm", "lag_pct") else (figure, tolerance)
-                for figure, tolerance in FIGURES]
 
 
 def models(kit, corner):
@@ -110,7 +103,7 @@ def test_model_against_ngspice(runs, point, figure, tolerance):
     check(runs(point), point, figure, tolerance)
 
 
-@pytest.mark.parametrize("figure, tolerance", WIDE_FIGURES)
+@pytest.mark.parametrize("figure, tolerance", FIGURES)
 @pytest.mark.parametrize("point", POINTS, ids=named)
 def test_wide_fingers_against_ngspice(runs, point, figure, tolerance):
     # MPX and MPW as two 8 um fingers each, which the tables hold as two units a finger.

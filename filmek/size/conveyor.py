@@ -36,7 +36,7 @@ class Targets:
     alpha_sigma: float  # sigma(alpha_p) from mismatch
     supply: float  # A from VDD, IBIAS apart
     wire: float  # F/um of routed metal
-    junction: float  # F of the drain or source diffusion of one unit finger, which the tables leave out
+    junction: float  # F of the drain or source diffusion of 4 um of finger, which the tables leave out
     lengths: dict  # fixed lengths by group, um
     pout_lengths: tuple
     pout_units: tuple
@@ -173,13 +173,18 @@ class Model:
     def _table(self, device):
         return self.tables[self.group[device].kind]
 
+    def _fingers(self, device):
+        """The device's width in table units, which are 4 um wide."""
+        group = self.group[device]
+        return group.members[device] * group.w / UNIT
+
     def current(self, device, vgs, vds, vsb=0.0):
         """The drain current, nil for a device whose gate or drain is past its source."""
         group = self.group[device]
         if vgs <= 0 or vds <= 0:
             return 0.0
         table = self._table(device)
-        return group.members[device] * table.lookup("id", group.l, vgs, vds, self._body(table, vsb))
+        return self._fingers(device) * table.lookup("id", group.l, vgs, vds, self._body(table, vsb))
 
     @staticmethod
     def _body(table, vsb):
@@ -282,7 +287,7 @@ class Model:
             raise SizeError(f"{device} has its drain past its source at {self.point}")
         table = self._table(device)
         point = table.point(group.l, vgs, vds, self._body(table, vsb))
-        count = group.members[device]
+        count = self._fingers(device)
         found = {quantity: count * point[quantity] for quantity in ("gm", "gds", "gmb", "cgs", "cgd", "cdb", "cgg")}
         found["cgb"] = max(found["cgg"] - found["cgs"] - found["cgd"], 0.0)
         # The tables give no source junction; a unit's source is drawn as its drain is.
@@ -296,9 +301,8 @@ class Model:
             if self.group[name].kind == "res" or name == "MCC":
                 continue
             network.transistor({terminal: device.net(terminal) for terminal in "dgsb"}, self.small(name, bias))
-            units = self.group[name].members[name]
             for terminal in "ds":
-                network.capacitance(device.net(terminal), device.net("b"), units * self.targets.junction)
+                network.capacitance(device.net(terminal), device.net("b"), self._fingers(name) * self.targets.junction)
         network.capacitance("x", "VSS", self.targets.c1)
         for net, length in self.wiring.items():
             network.capacitance(net, "VSS", self.targets.wire * length)
