@@ -55,7 +55,7 @@ All figures come from the sign-off run of commit 2b846b8 (`signoff run signoff/m
 | wn offset at rest, no mismatch | 1 nA (stretch) | 122 to 397 nA | 397 nA | fs, -40 C, 3.6 V | missed |
 | cell area | none set | 28974 um2 (198.49 x 145.97 um) | | | measured |
 
-Before the sizer took the conveyor, r_x was 215 to 586 Ohm and the peak 1.33 to 1.53 (sign-off run of commit 705aedf, doc/runs/signoff-705aedf.csv), at 126.9 to 130.5 uA and 22233 um2. The first sizing (commit 9474eff, pair of 16 units, doc/runs/signoff-9474eff.csv) reached 257 to 676 Ohm, but its peak was 1.20 to 1.41, above 1.3 at 8 of 45 points: the sizer's network then held 0.1 fF/um of wiring and no diffusion capacitance. With 0.2 fF/um (0.17 to 0.29 fF/um on that extraction's nets) and 2 fF of diffusion a unit finger terminal the sizer took the pair of 8 units, and its peak now reads within 0.002 of extraction. The peak's margin is 0.001. The wn cascode did not lower the wn offset at rest, which comes from the two mirror chains that set MPN's and MNN's currents, not from their drain voltages.
+Before the sizer took the conveyor, r_x was 215 to 586 Ohm and the peak 1.33 to 1.53 (sign-off run of commit 705aedf, doc/runs/signoff-705aedf.csv), at 126.9 to 130.5 uA and 22233 um2. The first sizing (commit 9474eff, pair of 16 units, doc/runs/signoff-9474eff.csv) reached 257 to 676 Ohm, but its peak was 1.20 to 1.41, above 1.3 at 8 of 45 points, because the sizer's network then held only 0.1 fF/um of wiring and no diffusion capacitance. With 0.2 fF/um (0.17 to 0.29 fF/um on that extraction's nets) and 2 fF of diffusion a unit finger terminal the sizer took the pair of 8 units, and its peak now reads within 0.002 of extraction. The peak's margin is 0.001. The wn cascode did not lower the wn offset at rest, which comes from the two mirror chains that set MPN's and MNN's currents, not from their drain voltages.
 
 The rows marked own are the project's, with the alpha_p limits for alpha_n. The phase rows fail a copy of the wrong sense, which would read 180 degrees. The phases are largest at the bottom of the band, where the conductance at x turns the copies by a few degrees against i_x. The fault mirror_b (MPW one unit short) fails alpha_p_min in the same run, and the fault check catches it.
 
