@@ -335,11 +335,17 @@ class Response:
         return max(abs(value - 1) for value in self.alpha_p + self.alpha_n)
 
 
+def drive(network, c1, frequency):
+    """v_x with z driven at 1 V and wp and wn held at rest, the current i_x into C1, and the currents that the
+    network delivers into z, wp and wn."""
+    voltages, delivered = network.solve(frequency, {"z": 1.0, "wp": 0.0, "wn": 0.0})
+    x = voltages["x"]
+    return x, 2j * math.pi * frequency * c1 * x, delivered
+
+
 def respond(network, c1, peak=True):
     def at(frequency):
-        voltages, delivered = network.solve(frequency, {"z": 1.0, "wp": 0.0, "wn": 0.0})
-        x = voltages["x"]
-        ix = 2j * math.pi * frequency * c1 * x
+        x, ix, delivered = drive(network, c1, frequency)
         return x, ix, delivered["wp"] / ix, -delivered["wn"] / ix
 
     x, ix, wp, _ = at(FREQUENCY)
@@ -410,9 +416,8 @@ class Prediction:
 
     def follower(self, frequency):
         """v_x/v_z and i_wp/i_x at one frequency, and the capacitance that z presents to the OTA."""
-        voltages, delivered = self.network.solve(frequency, {"z": 1.0, "wp": 0.0, "wn": 0.0})
-        ix = 2j * math.pi * frequency * self.c1 * voltages["x"]
-        return voltages["x"], delivered["wp"] / ix, (-delivered["z"]).imag / (2 * math.pi * frequency)
+        x, ix, delivered = drive(self.network, self.c1, frequency)
+        return x, delivered["wp"] / ix, (-delivered["z"]).imag / (2 * math.pi * frequency)
 
     @property
     def c1(self):
