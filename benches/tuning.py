@@ -1,3 +1,4 @@
+import cmath
 import csv
 import math
 import os
@@ -7,6 +8,10 @@ from pathlib import Path
 STEPS = range(5)
 STEPS_FILE = "tuning_steps.txt"
 STEPS_HEADER = ["step", "vb_v", "gm_us"]
+EDGES_FILE = "tuning_edges.txt"
+EDGES_HEADER = ["edge", "g_re_1k", "g_im_1k", "g_re_1m", "g_im_1m"]
+EDGES = {0: "lower", 1: "upper"}
+DELAY_FREQUENCY = 1e6  # Hz, of the deck's second AC point
 COLUMNS = ["corner", "vdd", "temp", "step", "vb_v", "itail_ua", "gm_us"]
 TOLERANCE = 1e-3  # V and C; the grid steps are tenths of a volt and tens of degrees
 
@@ -73,6 +78,38 @@ def simulated(folder):
     return steps
 
 
+# DELAY AT EACH EDGE
+def delays(folder):
+    """The delay of G at 1 MHz behind G at 1 kHz at each edge, ns: the phase lag over the angular frequency, with the
+    phase difference taken within a half turn, so that a lead reads as a negative delay."""
+    path = folder / EDGES_FILE
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise Refused(f"the deck's edges cannot be read: {error}") from None
+    if not lines or lines[0] != EDGES_HEADER:
+        raise Refused(f"{path}: header is not {' '.join(EDGES_HEADER)}")
+    found = {}
+    for line, fields in enumerate(lines[1:], 2):
+        where = f"{path}, line {line}"
+        if len(fields) != len(EDGES_HEADER):
+            raise Refused(f"{where}: {len(fields)} fields, not {len(EDGES_HEADER)}")
+        edge = step_number(fields[0], f"{where}, edge")
+        if edge not in EDGES:
+            raise Refused(f"{where}: edge {edge} is neither 0 (lower) nor 1 (upper)")
+        if EDGES[edge] in found:
+            raise Refused(f"{where}: edge {edge} is repeated")
+        low = complex(number(fields[1], f"{where}, g_re_1k"), number(fields[2], f"{where}, g_im_1k"))
+        high = complex(number(fields[3], f"{where}, g_re_1m"), number(fields[4], f"{where}, g_im_1m"))
+        if low == 0 or high == 0:
+            raise Refused(f"{where}: G is nil at the {EDGES[edge]} edge, so it has no phase")
+        found[EDGES[edge]] = -cmath.phase(high / low) / (2 * math.pi * DELAY_FREQUENCY) * 1e9
+    for name in EDGES.values():
+        if name not in found:
+            raise Refused(f"{path}: the {name} edge is missing")
+    return found
+
+
 # PREDICTED STEPS
 def predicted(path, process, vdd, temp):
     try:
@@ -122,16 +159,19 @@ def main(arguments):
     temp = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
 
     simulation = simulated(folder)
+    delay = delays(folder)
     prediction = predicted(Path(arguments[0]), process, vdd, temp)
 
     errors = {step: 100 * abs(simulation[step][1] - prediction[step]) / simulation[step][1] for step in STEPS}
     worst = max(STEPS, key=lambda step: errors[step])
     print(f"gm_error_pct = {errors[worst]:.6g}")
     print(f"gm_error_step = {worst}")
+    print(f"delay_lower_ns = {delay['lower']:.6g}")
+    print(f"delay_upper_ns = {delay['upper']:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except Refused as error:
-        sys.exit(f"tuning: {error}; no gm_error_pct")
+        sys.exit(f"tuning: {error}; no gm_error_pct and no delays")

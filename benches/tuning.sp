@@ -1,4 +1,5 @@
-* tuning: OTA transconductance G = i(z)/(v(p) - v(n)) over five states from vbl to vbh
+* tuning: OTA transconductance G = i(z)/(v(p) - v(n)) over five states from vbl to vbh, its delay at 1 MHz at
+* both edges, and the supply with the state at the upper edge
 .param vdd=3.3
 .param vref={vdd/2}
 
@@ -50,7 +51,37 @@ if vecmin(gm_us) le 0
 end
 print gm_ratio
 
-* STEPS FOR THE POST SCRIPT
+* SUPPLY WITH THE STATE AT THE UPPER EDGE
+* From VDD alone; the bench's Iib supplies IBIAS, which the supply budget counts apart.
+alter vvb dc = {$rest}.vb_v[4] - {$rest}.vb0_v
+op
+let supply_ua = -1e6 * i(vdd)
+set supplied = $curplot
+setplot $rest
+let supply_ua = {$supplied}.supply_ua
+print supply_ua
+
+* G AT 1 KHZ AND 1 MHZ AT EACH EDGE, FOR THE POST SCRIPT'S DELAY
+* The post script takes the phase at 1 MHz against the phase at 1 kHz, so a lead reads as a negative delay.
+let edge = vector(2)
+let g_re_1k = 0 * edge
+let g_im_1k = 0 * edge
+let g_re_1m = 0 * edge
+let g_im_1m = 0 * edge
+foreach index 0 1
+  alter vvb dc = {$rest}.vb_v[4 * $index] - {$rest}.vb0_v
+  ac lin 1 1k 1k
+  set low = $curplot
+  ac lin 1 1meg 1meg
+  set high = $curplot
+  setplot $rest
+  let g_re_1k[$index] = real({$low}.i(vz))
+  let g_im_1k[$index] = imag({$low}.i(vz))
+  let g_re_1m[$index] = real({$high}.i(vz))
+  let g_im_1m[$index] = imag({$high}.i(vz))
+end
+
+* STEPS AND EDGES FOR THE POST SCRIPT
 setplot new
 let step = {$rest}.step
 let vb_v = {$rest}.vb_v
@@ -60,5 +91,13 @@ set wr_vecnames
 set wr_singlescale
 set numdgt = 12
 wrdata tuning_steps.txt vb_v gm_us
+setplot new
+let edge = {$rest}.edge
+let g_re_1k = {$rest}.g_re_1k
+let g_im_1k = {$rest}.g_im_1k
+let g_re_1m = {$rest}.g_re_1m
+let g_im_1m = {$rest}.g_im_1m
+setscale edge
+wrdata tuning_edges.txt g_re_1k g_im_1k g_re_1m g_im_1m
 .endc
 .end

@@ -121,26 +121,26 @@ XM2_24 db n t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_25 db n t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 XM2_26 db n t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 Xpair_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-Xpmirror_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPA_1 da da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPA_2 da da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPAO_1 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPAO_2 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPAO_3 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPAO_4 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPB_1 db db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPB_2 db db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPBO_1 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPBO_2 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPBO_3 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-XMPBO_4 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-Xpmirror_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3
-Xnmirror_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XMNC_1 c c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XMNC_2 c c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XMNCO_1 z c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XMNCO_2 z c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-Xnmirror_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+Xpmirror_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPA_1 da da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPA_2 da da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPAO_1 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPAO_2 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPAO_3 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPAO_4 z da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPB_1 db db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPB_2 db db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPBO_1 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPBO_2 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPBO_3 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+XMPBO_4 c db VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+Xpmirror_DR VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1.5
+Xnmirror_DL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XMNC_1 c c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XMNC_2 c c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XMNCO_1 z c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XMNCO_2 z c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+Xnmirror_DR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 Xpbias_DL VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPD_1 pd pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XMPD_2 pd pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4

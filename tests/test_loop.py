@@ -28,7 +28,7 @@ def pole(tau):
 
 def hand_path(c_m=C_M, tau=0.0, second=0.0, poles=(0.0, 0.0, 0.0)):
     """C_M with R_el C_z of tau, a conveyor pole of second and the OTA's mirror poles."""
-    return loop.Path(c_m, tau, poles, lambda frequency: (pole(second)(frequency), 1.0))
+    return loop.Path(c_m, tau, loop.mirrors(poles), lambda frequency: (pole(second)(frequency), 1.0))
 
 
 def two_pole_margin(ratio, first, second):
@@ -165,9 +165,9 @@ def test_missing_section_fails():
 # PORT LOOP
 def ota_at(point, low, high, lower_poles=(0.0, 0.0, 0.0), upper_poles=(0.0, 0.0, 0.0), output=0.0):
     """An OTA prediction of G at the lower and upper edges, S."""
-    steps = [SimpleNamespace(gm=low, output=output, poles=lower_poles)]
-    steps += [SimpleNamespace(gm=(low + high) / 2, output=output, poles=(0.0, 0.0, 0.0))] * 3
-    steps += [SimpleNamespace(gm=high, output=output, poles=upper_poles)]
+    steps = [SimpleNamespace(gm=low, output=output, response=loop.mirrors(lower_poles))]
+    steps += [SimpleNamespace(gm=(low + high) / 2, output=output, response=loop.mirrors((0.0, 0.0, 0.0)))] * 3
+    steps += [SimpleNamespace(gm=high, output=output, response=loop.mirrors(upper_poles))]
     return SimpleNamespace(point=point, steps=steps)
 
 

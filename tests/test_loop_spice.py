@@ -8,7 +8,7 @@ from filmek.size import loop
 
 C_M = 20e-12
 CONSTANTS = {"a": 2e-9, "b": 2e-9, "c": 0.3e-9, "r_el_c_z": 0.5e-9}  # s
-PATH = loop.Path(C_M, CONSTANTS["r_el_c_z"], (CONSTANTS["a"], CONSTANTS["b"], CONSTANTS["c"]), lambda frequency: (1, 1))
+PATH = loop.Path(C_M, CONSTANTS["r_el_c_z"], loop.mirrors((CONSTANTS["a"], CONSTANTS["b"], CONSTANTS["c"])), lambda frequency: (1, 1))
 
 # Every section is a buffered 1 kOhm RC, so each capacitor is its time constant over 1 kOhm.
 DECK = """* port loop of the pole model

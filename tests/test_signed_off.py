@@ -1,7 +1,8 @@
-"""The sizer's predictions of the conveyor against the sign-off run of the committed sizes.
+"""The sizer's predictions of the conveyor and the OTA against the sign-off run of the committed sizes.
 
-A run is recorded in doc/runs/signoff-COMMIT.csv, whose first line names the conveyor's sizes (the note of
-sizes.toml). The sign-off figures are of the extracted cell at the 45 points and over 40 samples at tt.
+A run is recorded in doc/runs/signoff-COMMIT.csv, whose first line names the sizes of each cell (the notes of
+sizes.toml), as "; conveyor sizes: NOTE; ota sizes: NOTE". The sign-off figures are of the extracted cells at the 45
+points and over 40 samples at tt.
 """
 import csv
 import statistics
@@ -15,12 +16,22 @@ SIZES = ROOT / "designs/memcap/sizes.toml"
 RUNS = ROOT / "doc/runs"
 
 
-def recorded(folder, note):
-    """The values of each row of the one recorded run whose first line names these sizes."""
+def named(first):
+    """The sizes that a record's first line names, by cell."""
+    found = {}
+    for field in first.split("; ")[1:]:
+        cell, mark, note = field.partition(" sizes: ")
+        if mark:
+            found[cell] = note
+    return found
+
+
+def recorded(folder, notes):
+    """The values of each row of the one recorded run whose first line names the sizes of every cell in notes."""
     found = [path for path in sorted(folder.glob("signoff-*.csv"))
-             if path.read_text().partition("\n")[0].endswith(f"conveyor sizes: {note}")]
+             if all(named(path.read_text().partition("\n")[0]).get(cell) == note for cell, note in notes.items())]
     if len(found) != 1:
-        raise LookupError(f"{len(found)} recorded sign-off runs name the sizes '{note}'; record one run of them")
+        raise LookupError(f"{len(found)} recorded sign-off runs name the sizes {notes}; record one run of them")
     values = {}
     for row in csv.DictReader(line for line in found[0].read_text().splitlines() if not line.startswith("#")):
         values.setdefault(row["row"], []).append(float(row["value"]))
@@ -28,9 +39,19 @@ def recorded(folder, note):
 
 
 @pytest.fixture(scope="module")
-def sized():
-    sizes = tomllib.loads(SIZES.read_text())["conveyor"]
-    return sizes["predicted"], recorded(RUNS, sizes["note"])
+def run():
+    sizes = tomllib.loads(SIZES.read_text())
+    return recorded(RUNS, {cell: sizes[cell]["note"] for cell in ("conveyor", "ota")})
+
+
+@pytest.fixture(scope="module")
+def sized(run):
+    return tomllib.loads(SIZES.read_text())["conveyor"]["predicted"], run
+
+
+@pytest.fixture(scope="module")
+def ota_sized(run):
+    return tomllib.loads(SIZES.read_text())["ota"]["predicted"], run
 
 
 def test_rx_range_against_sign_off(sized):
@@ -59,6 +80,21 @@ def test_alpha_error_supply_and_wn_offset_against_sign_off(sized):
     assert predicted["wn_offset_na_greatest"] == pytest.approx(max(run["conveyor_ioffn_na"]), rel=0.1)
 
 
+def test_ota_delay_against_sign_off(ota_sized):
+    """The model with the tiler's metal and each unit's diffusion against the extracted cell, within 25% at both
+    ends of each edge's range, so that a factor of 2 or a missing node fails."""
+    predicted, run = ota_sized
+    for edge in ("upper", "lower"):
+        figures = run[f"ota_delay_{edge}_ns"]
+        assert len(figures) == 45
+        assert predicted[f"delay_{edge}_ns"] == pytest.approx([min(figures), max(figures)], rel=0.25), edge
+
+
+def test_ota_supply_against_sign_off(ota_sized):
+    predicted, run = ota_sized
+    assert predicted["supply_ua_greatest"] == pytest.approx(max(run["ota_supply_ua"]), rel=0.03)
+
+
 # THE RECORD ITSELF
 def write(folder, name, first, rows):
     (folder / name).write_text("\n".join([first, "row,where,value,unit,netlist"] +
@@ -66,21 +102,29 @@ def write(folder, name, first, rows):
 
 
 def test_the_run_of_these_sizes_is_found(tmp_path):
+    write(tmp_path, "signoff-aaaaaaa.csv", "# commit aaaaaaa; conveyor sizes: pair 8; ota sizes: m 2", [("conveyor_peak", 1.2)])
+    write(tmp_path, "signoff-bbbbbbb.csv", "# commit bbbbbbb; conveyor sizes: pair 16; ota sizes: m 2", [("conveyor_peak", 1.4)])
+    write(tmp_path, "signoff-ccccccc.csv", "# commit ccccccc; conveyor sizes: pair 8; ota sizes: m 3", [("conveyor_peak", 1.3)])
+    assert recorded(tmp_path, {"conveyor": "pair 8", "ota": "m 2"}) == {"conveyor_peak": [1.2]}
+    assert recorded(tmp_path, {"conveyor": "pair 16", "ota": "m 2"}) == {"conveyor_peak": [1.4]}
+    assert recorded(tmp_path, {"ota": "m 3", "conveyor": "pair 8"}) == {"conveyor_peak": [1.3]}
+
+
+def test_a_run_that_names_one_cell_alone_is_not_found(tmp_path):
     write(tmp_path, "signoff-aaaaaaa.csv", "# commit aaaaaaa; conveyor sizes: pair 8", [("conveyor_peak", 1.2)])
-    write(tmp_path, "signoff-bbbbbbb.csv", "# commit bbbbbbb; conveyor sizes: pair 16", [("conveyor_peak", 1.4)])
-    assert recorded(tmp_path, "pair 8") == {"conveyor_peak": [1.2]}
-    assert recorded(tmp_path, "pair 16") == {"conveyor_peak": [1.4]}
+    with pytest.raises(LookupError, match="0 recorded sign-off runs"):
+        recorded(tmp_path, {"conveyor": "pair 8", "ota": "m 2"})
 
 
 @pytest.mark.parametrize("note, count", [("pair 4", 0), ("pair 8", 2)])
 def test_no_run_or_two_runs_of_the_sizes_fail(tmp_path, note, count):
-    write(tmp_path, "signoff-aaaaaaa.csv", "# commit aaaaaaa; conveyor sizes: pair 8", [("conveyor_peak", 1.2)])
-    write(tmp_path, "signoff-ccccccc.csv", "# commit ccccccc; conveyor sizes: pair 8", [("conveyor_peak", 1.3)])
+    write(tmp_path, "signoff-aaaaaaa.csv", "# commit aaaaaaa; conveyor sizes: pair 8; ota sizes: m 2", [("conveyor_peak", 1.2)])
+    write(tmp_path, "signoff-ccccccc.csv", "# commit ccccccc; conveyor sizes: pair 8; ota sizes: m 2", [("conveyor_peak", 1.3)])
     with pytest.raises(LookupError, match=f"{count} recorded sign-off runs"):
-        recorded(tmp_path, note)
+        recorded(tmp_path, {"conveyor": note, "ota": "m 2"})
 
 
 def test_a_garbled_value_fails(tmp_path):
-    write(tmp_path, "signoff-aaaaaaa.csv", "# commit aaaaaaa; conveyor sizes: pair 8", [("conveyor_peak", "1.2x")])
+    write(tmp_path, "signoff-aaaaaaa.csv", "# commit aaaaaaa; conveyor sizes: pair 8; ota sizes: m 2", [("conveyor_peak", "1.2x")])
     with pytest.raises(ValueError):
-        recorded(tmp_path, "pair 8")
+        recorded(tmp_path, {"conveyor": "pair 8", "ota": "m 2"})

@@ -1,7 +1,12 @@
+import cmath
 import csv
 import dataclasses
 import io
 import math
+import os
+import shutil
+import subprocess
+import sys
 import tomllib
 from fractions import Fraction
 from pathlib import Path
@@ -51,17 +56,18 @@ def result(targets, tables, fitted):
 
 
 # SYNTHETIC PREDICTIONS
-def step(gm, tail=20e-6, supply=100e-6, offset=0.0, pair_gmid=20.0):
-    return Step(0.8, tail, gm, pair_gmid, {"p": 10.0, "n": 10.0}, supply, offset, 0.3, {})
+def step(gm, tail=20e-6, supply=100e-6, offset=0.0, pair_gmid=20.0, delay=1e-9):
+    return Step(0.8, tail, gm, pair_gmid, {"p": 10.0, "n": 10.0}, supply, offset, 0.3, {}, delay=delay)
 
 
 def prediction(point=TT, ratio=3.6, capacity=30e-6, supply=100e-6, errors=None, middle=20e-6, low=200e-6, systematic=0.0,
-               pair_gmid=20.0):
-    """Five steps whose G rises by ratio from low, m = 2, the given capacity and supply, and the middle step's
-    tail current, systematic input offset (V) and pair gm/ID."""
+               pair_gmid=20.0, lower=2e-9, upper=1e-9):
+    """Five steps whose G rises by ratio from low, m = 2, the given capacity and supply, the middle step's tail
+    current, systematic input offset (V) and pair gm/ID, and the delays at the lower and upper edges (s)."""
     gms = [low * ratio ** (index / 4) for index in range(5)]
+    delays = [lower, 1e-9, 1e-9, 1e-9, upper]
     steps = [step(gm, capacity / 2 if index == 0 else middle if index == 2 else 20e-6, offset=systematic * gm if index == 2 else 0.0,
-                  pair_gmid=pair_gmid if index == 2 else 20.0) for index, gm in enumerate(gms)]
+                  pair_gmid=pair_gmid if index == 2 else 20.0, delay=delays[index]) for index, gm in enumerate(gms)]
     found = {group: 0.01 for group in ("tail", "pmirror", "nmirror", "pbias", "nbias")}
     found.update(errors or {})
     return Prediction(point, (0.74, 0.77, 0.81), steps, supply, found, 2.0)
@@ -114,33 +120,68 @@ def test_greatest_supply_is_found_in_both_orders(targets, order):
 
 
 @pytest.mark.parametrize("error, missed", [(0.0501, True), (0.0499, False), (-0.0501, True), (-0.0499, False)])
-def test_mirror_error_just_past_the_budget_fails_in_either_sense(targets, error, missed):
-    misses = ota.judge(targets, [prediction(errors={"nmirror": error})])
-    assert [miss.group for miss in misses] == (["nmirror"] if missed else [])
+def test_bias_error_just_past_the_budget_fails_in_either_sense(targets, error, missed):
+    misses = ota.judge(targets, [prediction(errors={"nbias": error})])
+    assert [miss.group for miss in misses] == (["nbias"] if missed else [])
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_largest_mirror_error_is_found_in_both_orders_and_signs(targets, order):
+def test_largest_bias_error_is_found_in_both_orders_and_signs(targets, order):
     chosen = [prediction(TT, errors={"pbias": 0.06}), prediction(SS, errors={"pbias": -0.08})][::order]
     misses = ota.judge(targets, chosen)
     assert [miss.point for miss in misses] == [SS] and "-8.00%" in str(misses[0])
 
 
-def test_mirror_errors_are_reported_first(targets):
-    misses = ota.judge(targets, [prediction(ratio=3.0, errors={"tail": 0.07})])
-    assert [miss.budget for miss in misses] == ["mirror_error", "gm_ratio"]
+def test_delays_come_first(targets):
+    misses = ota.judge(targets, [prediction(ratio=3.0, capacity=19e-6, errors={"tail": 0.07}, lower=4e-9, upper=2e-9)])
+    assert [miss.budget for miss in misses] == ["delay_upper", "delay_lower", "bias_error", "capacity", "gm_ratio"]
 
 
-@pytest.mark.parametrize("group", ["tail", "pmirror", "nmirror", "pbias", "nbias"])
-def test_copy_error_of_every_group_is_judged(targets, group):
+@pytest.mark.parametrize("group", ["tail", "pbias", "nbias"])
+def test_copy_error_of_every_bias_group_is_judged(targets, group):
     misses = ota.judge(targets, [prediction(SS, errors={group: -0.0501})])
-    assert [(miss.budget, miss.group, miss.point) for miss in misses] == [("mirror_error", group, SS)]
+    assert [(miss.budget, miss.group, miss.point) for miss in misses] == [("bias_error", group, SS)]
     assert "-5.01%" in str(misses[0])
 
 
+@pytest.mark.parametrize("group", ["pmirror", "nmirror"])
+def test_copy_error_of_a_signal_mirror_is_judged_by_its_costs_alone(targets, group):
+    """Its costs, the supply and the systematic offset that the null must reach, are budgets of their own."""
+    assert ota.judge(targets, [prediction(SS, errors={group: -0.2})]) == []
+
+
+# DELAY
+@pytest.mark.parametrize("budget, edge, limit", [("delay_upper", "upper", 1.5e-9), ("delay_lower", "lower", 3e-9)])
+@pytest.mark.parametrize("factor, missed", [(1.001, True), (0.999, False)])
+def test_delay_just_past_its_budget_is_missed(targets, budget, edge, limit, factor, missed):
+    misses = ota.judge(targets, [prediction(SS, **{edge: factor * limit})])
+    assert [(miss.budget, miss.group, miss.point) for miss in misses] == ([(budget, "pmirror", SS)] if missed else [])
+
+
+@pytest.mark.parametrize("edge", ["lower", "upper"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_delay_is_found_in_both_orders(targets, edge, order):
+    chosen = [prediction(TT, **{edge: 5e-9}), prediction(SS, **{edge: 6e-9}), prediction(FF, **{edge: 4e-9})][::order]
+    misses = ota.judge(targets, chosen)
+    assert [miss.point for miss in misses] == [SS] and "6.000 ns" in str(misses[0])
+
+
+def test_lead_is_no_delay_miss(targets):
+    """A lead reads as a negative delay, which meets a budget of at most some delay."""
+    assert ota.judge(targets, [prediction(lower=-4e-9, upper=-2e-9)]) == []
+
+
+@pytest.mark.parametrize("phase, delay", [(-0.01, 0.01), (0.01, -0.01), (-3.0, 3.0), (3.0, -3.0)])
+def test_delay_of_keeps_the_sign_of_the_phase(phase, delay):
+    frequency = 1e6
+    found = ota.delay_of(complex(math.cos(phase), math.sin(phase)), frequency)
+    assert found == pytest.approx(delay / (2 * math.pi * frequency), rel=1e-12)
+
+
 # THE SIZER ON THE SMALL TABLE
-def test_sizer_meets_every_budget(targets, tables, result):
-    assert ota.judge(targets, result.predictions) == []
+def test_sizer_meets_every_binding_budget(targets, tables, result):
+    assert ota.binding(targets, ota.judge(targets, result.predictions)) == []
+    assert result.misses == ota.judge(targets, result.predictions)
     assert result.k == Fraction(2) and result.m == 2
     one = result.predictions[0]
     assert one.edges[0] < one.edges[1] < one.edges[2]
@@ -160,14 +201,31 @@ def test_design_with_too_small_a_tail_fails_on_capacity(targets, tables, result)
 
 def test_budget_that_no_size_meets_stops_the_sizer(targets, tables, fitted):
     starved = dataclasses.replace(targets, supply=50e-6)
-    with pytest.raises(SizeError, match=r"budget supply: group pmirror: .* at tt, 3\.\d V, 27 C, against at most 50 uA; no size meets it"):
+    with pytest.raises(SizeError, match=r"budget supply: group pmirror: .* at tt, 3\.\d V, 27 C, against at most 50 uA; no m or mirror length meets it"):
         ota.size(starved, tables, fitted)
 
 
 def test_ratio_out_of_reach_stops_the_sizer(targets, tables, fitted):
     steep = dataclasses.replace(targets, gm_ratio=8.0)
-    with pytest.raises(SizeError, match=r"budget gm_ratio: group tail: .* against at least 8; no size meets it"):
+    with pytest.raises(SizeError, match=r"budget gm_ratio: group tail: .* against at least 8; no m or mirror length meets it"):
         ota.size(steep, tables, fitted)
+
+
+@pytest.mark.parametrize("budget, limits", [("delay_upper", (1e-12, 1e-6)), ("delay_lower", (1e-6, 1e-12))])
+def test_binding_delay_miss_stops_the_sizer(targets, tables, fitted, budget, limits):
+    """With nothing reported, a delay that no choice of less delay can meet stops the sizer, naming the budget,
+    the group and the point."""
+    binding = dataclasses.replace(targets, reported=(), delay_upper=limits[0], delay_lower=limits[1])
+    with pytest.raises(SizeError, match=rf"budget {budget}: group pmirror: .* ns at the \w+ edge at tt, 3(\.\d)? V, 27 C, "
+                                        r"against at most 0\.001 ns; no m or mirror length of less delay"):
+        ota.size(binding, tables, fitted)
+
+
+def test_reported_delay_miss_is_written_beside_the_sizes(targets, tables, fitted):
+    reported = dataclasses.replace(targets, delay_upper=1e-12, delay_lower=1e-6)
+    found = ota.size(reported, tables, fitted)
+    assert [miss.budget for miss in found.misses] == ["delay_upper"]
+    assert ota.figures(reported, found)["unmet"] == [str(found.misses[0])]
 
 
 def test_offset_plan_size_fails_where_the_pair_is_too_small(targets, tables, fitted, result):
@@ -249,8 +307,23 @@ def test_offset_sigma_is_taken_at_the_typical_point(targets, order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_greatest_systematic_offset_keeps_its_sign_and_point(targets, order):
     chosen = offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order]
-    sigma, systematic, where, miss = ota.judge_offset(targets, OFFSET_SIZES, PELGROM, chosen)
+    wide = dataclasses.replace(targets, null_reach=25e-3)
+    sigma, systematic, where, miss = ota.judge_offset(wide, OFFSET_SIZES, PELGROM, chosen)
     assert systematic == pytest.approx(-3.25e-3) and where == SS and miss is None
+
+
+@pytest.mark.parametrize("factor, missed", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_null_reach_just_past_its_budget(targets, factor, missed, order):
+    """The null must reach the greatest systematic offset and 4 sigma: 3.25 + 4 x 4.330 = 20.57 mV."""
+    reach = 3.25e-3 + targets.null_range * SIGMA
+    planned = dataclasses.replace(targets, null_reach=factor * reach)
+    miss = ota.judge_offset(planned, OFFSET_SIZES, PELGROM, offsets(0.5e-3, -3.25e-3, 2.0e-3)[::order])[3]
+    if missed:
+        assert (miss.budget, miss.group, miss.point) == ("null_reach", "nmirror", SS)
+        assert "20.571 mV" in str(miss)
+    else:
+        assert miss is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -354,6 +427,59 @@ def test_prediction_against_a_direct_ngspice_run(tmp_path, kit, result):
         assert gm == pytest.approx(1e6 * predicted.gm, rel=0.05), f"step {index}"
 
 
+# DELAY AGAINST NGSPICE
+LEAD_PATCH = CASES / "ota_lead.patch"
+
+
+def bench_delays(folder):
+    """The tuning bench's delay at each edge, s, as its post script takes it: the phase at 1 MHz against 1 kHz."""
+    rows = [line.split() for line in (folder / "tuning_edges.txt").read_text().splitlines()[1:] if line.strip()]
+    found = {}
+    for edge, low_re, low_im, high_re, high_im in rows:
+        ratio = complex(float(high_re), float(high_im)) / complex(float(low_re), float(low_im))
+        found["lower" if float(edge) == 0 else "upper"] = -cmath.phase(ratio) / (2 * math.pi * 1e6)
+    return found
+
+
+@pytest.fixture(scope="module")
+def schematic_delays(tmp_path_factory, kit, result):
+    """The tuning bench on the sized OTA's schematic netlist at tt, 3.3 V, 27 C."""
+    folder = tmp_path_factory.mktemp("delay")
+    done, _ = decks.run(folder, BENCH, netlist.subcircuit(result.sizes, kit), models=f".lib {kit.models} tt\n.temp 27")
+    assert done.returncode == 0, done.stdout[-2000:]
+    return bench_delays(folder)
+
+
+def test_delay_against_the_tuning_bench(targets, tables, result, schematic_delays):
+    """The model without the layout's metal and diffusion, as the schematic has none, within 25% at both edges: a
+    factor of 2, a missing node or a lead fails."""
+    one = ota.Model(result.sizes, tables, TT, targets.ibias).predict()
+    assert schematic_delays["lower"] > schematic_delays["upper"] > 0
+    assert one.delay_lower == pytest.approx(schematic_delays["lower"], rel=0.25)
+    assert one.delay_upper == pytest.approx(schematic_delays["upper"], rel=0.25)
+
+
+def test_node_model_that_leads_fails_the_comparison(tmp_path, targets, result, schematic_delays):
+    """A copy of the sizer with the PMOS mirrors' capacitances of the wrong sign, so that their nodes lead: the
+    comparison above must fail on it."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "filmek", copy / "filmek")
+    applied = subprocess.run(["git", "apply", str(LEAD_PATCH)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text("\n".join(ota.lines(targets, result)) + "\n")
+    script = ("import sys; from filmek import design, luts; from filmek.kit import Kit; from filmek.size import ota; "
+              "from filmek.size.core import Point; "
+              "sizes = design.load(sys.argv[1], 'ota'); tables = luts.Tables(sys.argv[2], Kit()); "
+              "one = ota.Model(sizes, tables, Point('tt', 3.3, 27.0), 10e-6).predict(); "
+              "print(one.delay_lower, one.delay_upper)")
+    done = subprocess.run([sys.executable, "-c", script, str(sizes), str(CASES / "luts")], cwd=copy, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(copy)}, timeout=300)
+    assert done.returncode == 0, done.stderr
+    lower, upper = (float(value) for value in done.stdout.split())
+    assert lower < 0.75 * schematic_delays["lower"] and upper < 0.75 * schematic_delays["upper"]
+
+
 # COPY ERRORS
 class Skewed(ota.Model):
     """The model with the current of chosen devices scaled, as by a beta mismatch."""
@@ -412,13 +538,12 @@ def test_prediction_keeps_the_largest_step_error_with_its_sign(targets, tables, 
         assert one.errors[group] < -0.15, group
         assert one.errors[group] == max((step.errors[group] for step in one.steps if group in step.errors), key=abs)
     misses = ota.judge(targets, [one])
-    assert [(miss.group, miss.value[0]) for miss in misses if miss.budget == "mirror_error"] == \
-           [("tail", "-"), ("pmirror", "-"), ("nmirror", "-")]
+    assert [(miss.group, miss.value[0]) for miss in misses if miss.budget == "bias_error"] == [("tail", "-")]
 
 
-def test_mirror_error_out_of_reach_stops_the_sizer(targets, tables, fitted):
-    exact = dataclasses.replace(targets, mirror_error=1e-4)
-    with pytest.raises(SizeError, match=r"budget mirror_error: group \w+: .* against 0\.01%; no candidate length is left"):
+def test_bias_error_out_of_reach_stops_the_sizer(targets, tables, fitted):
+    exact = dataclasses.replace(targets, bias_error=1e-4)
+    with pytest.raises(SizeError, match=r"budget bias_error: group \w+: .* against 0\.01%; no candidate length is left"):
         ota.size(exact, tables, fitted)
 
 
@@ -645,7 +770,7 @@ def test_write_puts_the_sizes_and_the_ota_steps_in_the_folder(tmp_path, targets,
 def test_size_runs_each_stage_and_joins_them_in_the_port_loop(monkeypatch, targets):
     """The stages' searches stand in; the loop takes C_M from the OTA's G, the conveyor's c_z and the conveyor's C1."""
     planned = whole(targets)
-    steps = [SimpleNamespace(gm=gm, output=0.0, poles=(0.0, 0.0, 0.0)) for gm in (5e-6, 10e-6, 10e-6, 10e-6, 20e-6)]
+    steps = [SimpleNamespace(gm=gm, output=0.0, response=loop.mirrors((0.0, 0.0, 0.0))) for gm in (5e-6, 10e-6, 10e-6, 10e-6, 20e-6)]
     ota_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, steps=steps)])
     conveyor_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, follower=lambda frequency: (1.0, 1.0, 0.95e-12))])
 
@@ -696,7 +821,10 @@ def test_targets_are_read_in_their_units():
     found = ota.load_targets(TARGETS)
     assert (found.ibias, found.peak_iz, found.supply) == pytest.approx((10e-6, 10e-6, 150e-6), rel=1e-12)
     assert found.offset_sigma == pytest.approx(1e-3, rel=1e-12)
-    assert (found.mirror_error, found.null_range, found.weak) == (0.05, 4.0, 0.97)
+    assert (found.bias_error, found.null_range, found.weak) == (0.05, 4.0, 0.97)
+    assert (found.delay_upper, found.delay_lower, found.null_reach) == pytest.approx((1.5e-9, 3e-9, 12.1e-3), rel=1e-12)
+    assert (found.wire, found.junction) == pytest.approx((0.2e-15, 2e-15), rel=1e-12)
+    assert found.reported == ("delay_upper", "delay_lower")
     assert budgets(found, [prediction(supply=150.1e-6)]) == ["supply"]
 
 
@@ -736,6 +864,15 @@ def test_targets_without_ota_fail(tmp_path):
     ("gm_ratio_mc = 3.0", "gm_ratio_mc = 0", "gm_ratio_mc must be a positive number"),
     ("mismatch_sigmas = 3.0\n", "", "mismatch_sigmas must be a positive number"),
     ("nbias = [1.0, 4.0]\n", "", "lengths must give candidates"),
+    ('reported = ["delay_upper", "delay_lower"]', 'reported = ["delay_upper", "supply"]', "reported must list budgets among"),
+    ('reported = ["delay_upper", "delay_lower"]', 'reported = "delay_upper"', "reported must list budgets among"),
+    ('reported = ["delay_upper", "delay_lower"]\n', "", "reported must list budgets among"),
+    ("delay_upper_ns = 1.5", "delay_upper_ns = 0", "delay_upper_ns must be a positive number"),
+    ("delay_lower_ns = 3.0\n", "", "delay_lower_ns must be a positive number"),
+    ("null_reach_mv = 12.1", 'null_reach_mv = "12.1"', "null_reach_mv must be a positive number"),
+    ("bias_error = 0.05\n", "", "bias_error must be a positive number"),
+    ("junction_ff = 2.0\n", "", "junction_ff must be a positive number"),
+    ("wire_ff_per_um = 0.2", "wire_ff_per_um = -0.2", "wire_ff_per_um must be a positive number"),
 ])
 def test_bad_target_fails(tmp_path, old, new, message):
     with pytest.raises(SizeError, match=message):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 import decks
 from filmek import spice
@@ -344,6 +345,7 @@ def copy_of_steps(flat, folder, change):
     folder.mkdir()
     text = (flat / "tuning_steps.txt").read_text()
     (folder / "tuning_steps.txt").write_text(change(text))
+    (folder / "tuning_edges.txt").write_text((flat / "tuning_edges.txt").read_text())
     return folder
 
 
@@ -384,6 +386,7 @@ def test_simulated_steps_in_any_order_pass(tmp_path):
     folder.mkdir()
     rows = [f"{step} {0.9 + 0.05 * step:.2f} {40.0 + 5 * step:g}" for step in (4, 3, 2, 1, 0)]
     (folder / "tuning_steps.txt").write_text("\n".join(["step vb_v gm_us", *rows]) + "\n")
+    edges(folder, [(0, 40e-6, 0.0, 40e-6, 0.0), (1, 60e-6, 0.0, 60e-6, 0.0)])
     done, found = post(folder, prediction(tmp_path, [44.0, 45.0, 50.0, 55.0, 60.0]))
     assert done.returncode == 0, done.stderr
     assert found["gm_error_pct"] == pytest.approx(10, abs=1e-6)
@@ -400,6 +403,120 @@ def test_missing_steps_fail(tmp_path):
     predicted = prediction(tmp_path, [FLAT] * 5)
     done, found = post(tmp_path, predicted)
     refused(done, found, "cannot be read")
+
+
+# DELAY AT EACH EDGE
+OMEGA = 2 * math.pi * 1e6  # rad/s, where the bench reads the delay
+REFERENCE = 2 * math.pi * 1e3  # rad/s, where the bench reads the phase at rest
+
+
+def lag(tau):
+    """The delay at 1 MHz of a single pole of time constant tau against its phase at 1 kHz, ns."""
+    return (math.atan(OMEGA * tau) - math.atan(REFERENCE * tau)) / OMEGA * 1e9
+
+
+def delays(folder, parameters):
+    found = ideal(folder, parameters)
+    done, printed = post(folder, prediction(folder, [FLAT] * 5))
+    assert done.returncode == 0, done.stderr
+    return found, printed
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 2e-9, 8e-9])
+def test_delay_of_one_pole_against_hand_value(tmp_path, tau):
+    _, found = delays(tmp_path, f".param s=0 tau={tau!r}")
+    assert found["delay_lower_ns"] == pytest.approx(lag(tau), rel=1e-4)
+    assert found["delay_upper_ns"] == pytest.approx(lag(tau), rel=1e-4)
+
+
+def test_lead_reads_as_a_negative_delay(tmp_path):
+    """A capacitor of 100 fF from the input into z leads G by atan(w C / G): more at the lower edge, where G is less."""
+    _, found = delays(tmp_path, ".param g0=50u s=6 lead=2n")
+    for name, gm in (("delay_lower_ns", 50e-6 * math.exp(-0.6)), ("delay_upper_ns", 50e-6 * math.exp(0.6))):
+        lead = (math.atan(OMEGA * 100e-15 / gm) - math.atan(REFERENCE * 100e-15 / gm)) / OMEGA * 1e9
+        assert found[name] == pytest.approx(-lead, rel=1e-4)
+    assert found["delay_lower_ns"] < found["delay_upper_ns"] < -1
+
+
+@pytest.mark.parametrize("limit", [1.5, 3.0])
+@pytest.mark.parametrize("factor", [0.999, 1.001])
+def test_delay_either_side_of_its_budgets(tmp_path, limit, factor):
+    # 1.5 ns is the upper edge's budget and 3 ns the lower edge's; the delay lands 0.1% to one side.
+    tau = brentq(lambda tau: lag(tau) - limit * factor, 0.1e-9, 10e-9, xtol=1e-18)
+    _, found = delays(tmp_path, f".param s=0 tau={tau!r}")
+    for name in ("delay_lower_ns", "delay_upper_ns"):
+        assert found[name] == pytest.approx(limit * factor, rel=1e-5)
+        assert (found[name] > limit) == (factor > 1)
+
+
+def edges(folder, rows):
+    """An edges file of the deck's form from (edge, G at 1 kHz real and imaginary, G at 1 MHz real and imaginary)."""
+    lines = [" edge g_re_1k g_im_1k g_re_1m g_im_1m"] + [" ".join(f"{value!r}" for value in row) for row in rows]
+    (folder / "tuning_edges.txt").write_text("\n".join(lines) + "\n")
+
+
+def phasor(gm, delay):
+    return gm * math.cos(OMEGA * delay), -gm * math.sin(OMEGA * delay)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_edges_keep_their_names_in_either_order(flat, tmp_path, order):
+    folder = copy_of_steps(flat, tmp_path / "run", lambda text: text)
+    rows = [(0, 50e-6, 0.0, *phasor(50e-6, 3e-9)), (1, 180e-6, 0.0, *phasor(180e-6, 1e-9))][::order]
+    edges(folder, rows)
+    done, found = post(folder, prediction(tmp_path, [FLAT] * 5))
+    assert done.returncode == 0, done.stderr
+    assert found["delay_lower_ns"] == pytest.approx(3.0, rel=1e-6)
+    assert found["delay_upper_ns"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_phase_is_taken_against_the_phase_at_1_khz(flat, tmp_path):
+    """G of the wrong sense at both frequencies still gives its own delay, never a half turn."""
+    folder = copy_of_steps(flat, tmp_path / "run", lambda text: text)
+    low, high = phasor(50e-6, 2e-9)
+    edges(folder, [(0, -50e-6, 0.0, -low, -high), (1, 50e-6, 0.0, low, high)])
+    done, found = post(folder, prediction(tmp_path, [FLAT] * 5))
+    assert done.returncode == 0, done.stderr
+    assert found["delay_lower_ns"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "rows, message",
+    [
+        (None, "edges cannot be read"),
+        ([], "the lower edge is missing"),
+        ([(0, 5e-5, 0.0, 5e-5, -1e-6)], "the upper edge is missing"),
+        ([(0, 5e-5, 0.0, 5e-5, -1e-6), (0, 5e-5, 0.0, 5e-5, -1e-6)], "edge 0 is repeated"),
+        ([(0, 5e-5, 0.0, 5e-5, -1e-6), (2, 5e-5, 0.0, 5e-5, -1e-6)], "edge 2 is neither"),
+        ([(0, 5e-5, 0.0, 5e-5, -1e-6), (1, 0.0, 0.0, 5e-5, -1e-6)], "nil at the upper edge"),
+        ([(0, 5e-5, 0.0, 5e-5, float("nan")), (1, 5e-5, 0.0, 5e-5, -1e-6)], "not finite"),
+        ([(0, 5e-5, 0.0, 5e-5), (1, 5e-5, 0.0, 5e-5, -1e-6)], "fields"),
+    ],
+)
+def test_garbled_edges_fail(flat, tmp_path, rows, message):
+    folder = copy_of_steps(flat, tmp_path / "run", lambda text: text)
+    if rows is None:
+        (folder / "tuning_edges.txt").unlink()
+    else:
+        edges(folder, rows)
+    done, found = post(folder, prediction(tmp_path, [FLAT] * 5))
+    refused(done, found, message)
+    assert "delay_lower_ns" not in found and "delay_upper_ns" not in found
+
+
+def test_edges_without_a_header_fail(flat, tmp_path):
+    folder = copy_of_steps(flat, tmp_path / "run", lambda text: text)
+    text = (folder / "tuning_edges.txt").read_text()
+    (folder / "tuning_edges.txt").write_text(text.split("\n", 1)[1])
+    done, found = post(folder, prediction(tmp_path, [FLAT] * 5))
+    refused(done, found, "header")
+
+
+# SUPPLY
+def test_supply_is_read_at_the_upper_edge(tmp_path):
+    """A supply of 100 uA exp(s (vb - vb0)): 182.2 uA at the upper edge, 54.9 uA at the lower."""
+    found = ideal(tmp_path, ".param s=6 isup=100u")
+    assert found["supply_ua"] == pytest.approx(100 * math.exp(0.6), rel=1e-6)
 
 
 # ENVIRONMENT AND ARGUMENTS

@@ -6,7 +6,7 @@ import numpy as np
 from ..design import CellSizes, Group
 from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, extremes, figure, group_lines, points, positive,
                    candidates, section, solve, table_lines, worst)
-from .network import Network
+from .network import Network, wiring
 from .. import luts
 
 UNIT_CURRENT = 5e-6  # A, of one 4/2 um NMOS mirror unit from IBIAS
@@ -388,22 +388,6 @@ def alpha_sigma(sizes, tables, mismatch, bias, point=TYPICAL):
         w = group.w * group.members[device]
         total += (slope / gm * mismatch.sigma_vt("pfet", w, group.l)) ** 2 + mismatch.sigma_beta("pfet", w, group.l) ** 2
     return math.sqrt(total)
-
-
-# WIRING
-def wiring(sizes, kit=None):
-    """Routed metal of every net in the tiler's plan of the cell, um."""
-    from .. import tile
-
-    layout = tile.plan(sizes, kit)
-    found = {}
-    for net, _, left, right in layout.tracks:
-        found[net] = found.get(net, 0.0) + right - left
-    for net, _, bottom, top in layout.spines:
-        found[net] = found.get(net, 0.0) + top - bottom
-    for net, _, start, end, _ in layout.stubs:
-        found[net] = found.get(net, 0.0) + abs(end - start)
-    return {net: length for net, length in found.items() if net not in ("VDD", "VSS")}
 
 
 # BUDGETS

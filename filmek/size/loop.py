@@ -45,16 +45,24 @@ class Path:
 
     c_m: float  # F
     r_el_c_z: float  # s
-    ota_poles: tuple  # s, of the mirror nodes da, db and c
+    ota: object  # callable: frequency -> G over G at rest, with z held
     conveyor: object  # callable: frequency -> (v_x/v_z, i_wp/i_x / alpha_p)
 
     def response(self, frequency):
         s = 2j * math.pi * frequency
-        a, b, c = self.ota_poles
-        # Half of G reaches z through MPA's mirror and half through MPB's and the turned NMOS mirror.
-        ota = (1 / (1 + s * a) + 1 / ((1 + s * b) * (1 + s * c))) / 2
         follower, copy = self.conveyor(frequency)
-        return ota / (1 + s * self.r_el_c_z) * follower * copy
+        return self.ota(frequency) / (1 + s * self.r_el_c_z) * follower * copy
+
+
+def mirrors(poles):
+    """G over G at rest for three mirror poles alone, of the nodes da, db and c: half of G reaches z through MPA's
+    mirror and half through MPB's and the turned NMOS mirror."""
+    a, b, c = poles
+
+    def response(frequency):
+        s = 2j * math.pi * frequency
+        return (1 / (1 + s * a) + 1 / ((1 + s * b) * (1 + s * c))) / 2
+    return response
 
 
 def port(path, c_fixed, frequency):
@@ -125,7 +133,7 @@ def paths(ota_prediction, conveyor_prediction, targets, c1):
     found = {}
     for edge, step in (("lower", ota_prediction.steps[0]), ("upper", ota_prediction.steps[-1])):
         c_z = c_z_conveyor + step.output + targets.c_z_wire
-        found[edge] = Path(alpha * step.gm * targets.r_el * c1, targets.r_el * c_z, step.poles, conveyor)
+        found[edge] = Path(alpha * step.gm * targets.r_el * c1, targets.r_el * c_z, step.response, conveyor)
     return found
 
 

@@ -74,3 +74,19 @@ class Network:
         voltages[free] = np.linalg.solve(matrix[np.ix_(free, free)], right)
         delivered = {name: -(matrix[self.nodes[name]] @ voltages) for name in driven}
         return {name: voltages[index] for name, index in self.nodes.items()}, delivered
+
+
+# WIRING
+def wiring(sizes, kit=None):
+    """Routed metal of every net in the tiler's plan of the cell, um."""
+    from .. import tile
+
+    layout = tile.plan(sizes, kit)
+    found = {}
+    for net, _, left, right in layout.tracks:
+        found[net] = found.get(net, 0.0) + right - left
+    for net, _, bottom, top in layout.spines:
+        found[net] = found.get(net, 0.0) + top - bottom
+    for net, _, start, end, _ in layout.stubs:
+        found[net] = found.get(net, 0.0) + abs(end - start)
+    return {net: length for net, length in found.items() if net not in ("VDD", "VSS")}

@@ -3,13 +3,21 @@ import math
 from fractions import Fraction
 from pathlib import Path
 
+import numpy as np
+
 from .. import luts, tomlfile
 from ..design import CellSizes, Group
 from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, candidates, choice, extremes, figure, group_lines, points, positive, section,
                    solve, table_lines, worst)
+from .network import Network, wiring
 
 STEPS = 5  # state steps over the window: lower edge, quarter, middle, three quarters, upper edge
 PLATEAU_DENSITY = 1e-8  # A/um, where the weak-inversion gm/ID is read
+DELAY_FREQUENCY = 1e6  # Hz, where the delay of G is read, as the port loop's pinch is
+REFERENCE_FREQUENCY = 1e3  # Hz, where the phase of G is taken as its phase at rest, as the tuning bench reads G
+DRIVE = {"p": 0.5, "n": -0.5, "z": 0.0, "vb": 0.0}  # V, the tuning bench's input; z is held, as the bench holds it
+SIGNAL = ("MT", "M1", "M2", "MPA", "MPAO", "MPB", "MPBO", "MNC", "MNCO")  # devices on the nodes t, da, db and c
+REPORTABLE = ("delay_upper", "delay_lower")
 
 
 # TARGETS
@@ -22,13 +30,20 @@ class Targets:
     gm_ratio_mc: float  # least ratio over mismatch, at mismatch_sigmas below the least ratio of the points
     mismatch_sigmas: float
     supply: float  # A, the OTA's share with the state at the upper edge
+    delay_upper: float  # s, of G at 1 MHz with the state at the upper edge
+    delay_lower: float  # s, at the lower edge
+    reported: tuple  # budgets written beside the sizes when missed; any other miss stops the sizer
     weak: float  # least gm/ID of tail and pair at the upper edge, as a fraction of the weak-inversion plateau
     offset: str  # "size" or "null"
     offset_sigma: float  # V
     null_range: float  # sigmas
-    mirror_error: float  # greatest relative error of a copy
+    null_reach: float  # V, the greatest systematic offset and null_range sigmas that the input null reaches
+    bias_error: float  # greatest relative error of a copy in the tail and bias groups
+    wire: float  # F/um of routed metal
+    junction: float  # F of the drain or source diffusion of 4 um of finger, which the tables leave out
     lengths: dict  # group: candidate lengths, um
     ratios: tuple  # candidate m
+    mirror_inputs: tuple  # candidate units of each PMOS mirror input
     windows: tuple  # candidate k, as fractions
     replica_scales: tuple  # candidate multiples of the replica and source units
     corners: tuple = luts.CORNERS
@@ -54,6 +69,9 @@ def read_targets(table, path):
     lengths = ota.get("lengths")
     if not isinstance(lengths, dict) or sorted(lengths) != sorted(GROUPS):
         raise SizeError(f"{where}: lengths must give candidates for {', '.join(GROUPS)}")
+    reported = ota.get("reported")
+    if not isinstance(reported, list) or any(budget not in REPORTABLE for budget in reported):
+        raise SizeError(f"{where}: reported must list budgets among {', '.join(REPORTABLE)}, not {reported!r}")
     return Targets(
         ibias=1e-6 * positive(ota, "ibias_ua", where),
         peak_iz=1e-6 * positive(ota, "peak_iz_ua", where),
@@ -62,13 +80,20 @@ def read_targets(table, path):
         gm_ratio_mc=positive(ota, "gm_ratio_mc", where),
         mismatch_sigmas=positive(ota, "mismatch_sigmas", where),
         supply=1e-6 * positive(ota, "supply_ua", where),
+        delay_upper=1e-9 * positive(ota, "delay_upper_ns", where),
+        delay_lower=1e-9 * positive(ota, "delay_lower_ns", where),
+        reported=tuple(reported),
         weak=weak,
         offset=offset,
         offset_sigma=1e-3 * positive(ota, "offset_mv", where),
         null_range=positive(ota, "null_range", where),
-        mirror_error=positive(ota, "mirror_error", where),
+        null_reach=1e-3 * positive(ota, "null_reach_mv", where),
+        bias_error=positive(ota, "bias_error", where),
+        wire=1e-15 * positive(ota, "wire_ff_per_um", where),
+        junction=1e-15 * positive(ota, "junction_ff", where),
         lengths={group: candidates(lengths, group, f"{where} lengths") for group in GROUPS},
         ratios=candidates(ota, "ratios", where, int),
+        mirror_inputs=candidates(ota, "mirror_inputs", where, int),
         windows=candidates(ota, "windows", where, str),
         replica_scales=candidates(ota, "replica_scales", where, int),
     )
@@ -86,8 +111,29 @@ class Step:
     offset: float  # A into z at rest
     source: float  # V, the pair's common source
     errors: dict  # group: relative error of its copy
-    poles: tuple = ()  # s, time constants of the mirror input nodes da, db and c
     output: float = 0.0  # F, of the output devices' drains at z
+    delay: float = 0.0  # s, of G at 1 MHz behind G at rest; a lead is negative
+    network: Network = None  # of the signal path, for G at any frequency
+    solved: dict = dataclasses.field(default_factory=dict, repr=False, compare=False)  # frequency: G
+
+    def transfer(self, frequency):
+        """G = i_z / (v_p - v_n) at one frequency, S, with z held as the tuning bench holds it."""
+        if self.network is None:
+            raise SizeError(f"the OTA's G at vb = {self.vb:.4f} V has no small-signal network")
+        if frequency not in self.solved:
+            _, delivered = self.network.solve(frequency, DRIVE)
+            self.solved[frequency] = delivered["z"] / (DRIVE["p"] - DRIVE["n"])
+        return self.solved[frequency]
+
+    def response(self, frequency):
+        """G at one frequency over G at rest."""
+        return self.transfer(frequency) / self.transfer(REFERENCE_FREQUENCY)
+
+
+def delay_of(response, frequency):
+    """The delay of a response against its value at rest, s: its phase lag over the angular frequency, so a lead
+    reads as a negative delay."""
+    return -float(np.angle(response)) / (2 * math.pi * frequency)
 
 
 @dataclasses.dataclass
@@ -112,11 +158,23 @@ class Prediction:
     def middle(self):
         return self.steps[STEPS // 2]
 
+    @property
+    def delay_lower(self):
+        return self.steps[0].delay
+
+    @property
+    def delay_upper(self):
+        return self.steps[-1].delay
+
 
 class Model:
     """The OTA's operating point and transconductance from the tables, at one corner, supply and temperature."""
 
-    def __init__(self, sizes, tables, point, ibias):
+    def __init__(self, sizes, tables, point, ibias, parasitics=None):
+        """parasitics, where given, is the routed metal of each net (um), its capacitance (F/um) and the
+        diffusion of a unit's drain or source (F), as (lengths, wire, junction)."""
+        self.sizes = sizes
+        self.parasitics = parasitics or ({}, 0.0, 0.0)
         self.point = point
         self.vdd = point.vdd
         self.vref = point.vdd / 2
@@ -136,6 +194,36 @@ class Model:
     def _small(self, table, group, device, vgs, vds, vsb=0.0):
         count, l = self.units(group, device), self.groups[group].l
         return {quantity: count * table.lookup(quantity, l, vgs, vds, vsb) for quantity in ("id", "gm", "gds", "cgg", "cgd", "cdb")}
+
+    def _full(self, table, group, device, vgs, vds, vsb=0.0):
+        """Every small-signal quantity that a network stamp needs, for all of the device's units."""
+        count, l = self.units(group, device), self.groups[group].l
+        found = {quantity: count * table.lookup(quantity, l, vgs, vds, vsb) for quantity in ("gm", "gds", "gmb", "cgs", "cgd", "cdb", "cgg")}
+        found["cgb"] = max(found["cgg"] - found["cgs"] - found["cgd"], 0.0)
+        # The tables give no source junction; a unit's source is drawn as its drain is.
+        found["csb"] = found["cdb"]
+        return found
+
+    def network(self, voltages):
+        """The small-signal network of the signal path at one state, with each unit's diffusion and the routed metal."""
+        lengths, wire, junction = self.parasitics
+        network = Network()
+        for name in SIGNAL:
+            device = self.sizes.circuit.devices[name]
+            group = self.sizes.group_of(name)
+            table = self.n if group.kind == "nfet" else self.p
+            d, g, s, b = (voltages[device.net(terminal)] for terminal in "dgsb")
+            vgs, vds, vsb = (g - s, d - s, s - b) if group.kind == "nfet" else (s - g, s - d, b - s)
+            if vds < 0:
+                raise SizeError(f"{name} has its drain past its source at {self.point}")
+            network.transistor({terminal: device.net(terminal) for terminal in "dgsb"},
+                               self._full(table, group.name, name, vgs, vds, min(max(vsb, 0.0), float(table.vsb[-1]))))
+            for terminal in "ds":
+                network.capacitance(device.net(terminal), device.net("b"), group.members[name] * junction)
+        for net, length in lengths.items():
+            if net in network.nodes:
+                network.capacitance(net, "VSS", wire * length)
+        return network
 
     def _diode(self, table, group, device, current):
         return solve(lambda v: self._id(table, group, device, v, v) - current, 0.0, self.vdd - 0.05, device)
@@ -202,13 +290,15 @@ class Model:
 
         # Each mirror input node holds the gates on it, the drains into it and the pair's drain, against the
         # diode's gm; a drain with its far side held counts its gate-drain capacitance once.
-        node_a = diode["cgg"] + out_a["cgg"] + diode["cdb"] + pair["cdb"] + pair["cgd"]
-        node_c = turn["cgg"] + out_c["cgg"] + turn["cdb"] + out_b["cdb"] + out_b["cgd"]
-        poles = (node_a / diode["gm"], node_a / diode["gm"], node_c / turn["gm"])
-        return Step(vb, tail, pair["gm"] / 2 * (gain_a + gain_b * gain_c), pair["gm"] / pair["id"],
+        voltages = {"VSS": 0.0, "VDD": self.vdd, "p": self.vref, "n": self.vref, "z": self.vref, "vb": vb, "t": source,
+                    "da": gate, "db": gate, "c": turn_gate}
+        network = self.network(voltages)
+        step = Step(vb, tail, pair["gm"] / 2 * (gain_a + gain_b * gain_c), pair["gm"] / pair["id"],
                     {"p": diode["gm"] / diode["id"], "n": turn["gm"] / turn["id"]},
-                    2 * diode["id"] + out_a["id"] + out_b["id"], out_a["id"] - out_c["id"], source, errors, poles,
-                    out_a["cdb"] + out_a["cgd"] + out_c["cdb"] + out_c["cgd"])
+                    2 * diode["id"] + out_a["id"] + out_b["id"], out_a["id"] - out_c["id"], source, errors,
+                    out_a["cdb"] + out_a["cgd"] + out_c["cdb"] + out_c["cgd"], network=network)
+        step.delay = delay_of(step.response(DELAY_FREQUENCY), DELAY_FREQUENCY)
+        return step
 
     def predict(self):
         edges, replica, bias_supply, errors = self.bias()
@@ -239,8 +329,10 @@ class Model:
         return math.sqrt(total)
 
 
-def predict(sizes, tables, targets, chosen=None):
-    return [Model(sizes, tables, point, targets.ibias).predict() for point in (chosen or points(targets))]
+def predict(sizes, tables, targets, chosen=None, lengths=None):
+    """The OTA at each chosen point, with the routed metal of the tiler's plan unless lengths are given."""
+    parasitics = (wiring(sizes) if lengths is None else lengths, targets.wire, targets.junction)
+    return [Model(sizes, tables, point, targets.ibias, parasitics).predict() for point in (chosen or points(targets))]
 
 
 # OFFSET
@@ -259,26 +351,39 @@ def offset_sigma(sizes, mismatch, step):
 
 
 # BUDGETS
+BIAS_GROUPS = ("tail", "pbias", "nbias")  # copies that set currents, not G's path
+
+
 def judge(targets, predictions):
-    """Every budget that the predictions miss, mirror errors first."""
+    """Every budget that the predictions miss, the delay budgets first."""
     misses = []
-    for group in ("tail", "pmirror", "nmirror", "pbias", "nbias"):
+    for budget, edge, limit in (("delay_upper", "upper", targets.delay_upper), ("delay_lower", "lower", targets.delay_lower)):
+        chosen = worst(predictions, lambda one: getattr(one, f"delay_{edge}"), "max")
+        value = getattr(chosen, f"delay_{edge}")
+        if value > limit:
+            misses.append(Miss(budget, "pmirror", chosen.point, f"{1e9 * value:.3f} ns at the {edge} edge", f"at most {1e9 * limit:g} ns"))
+    for group in BIAS_GROUPS:
         chosen = worst(predictions, lambda one: abs(one.errors[group]), "max")
-        if abs(chosen.errors[group]) > targets.mirror_error:
-            misses.append(Miss("mirror_error", group, chosen.point, f"{100 * chosen.errors[group]:+.2f}%",
-                               f"{100 * targets.mirror_error:g}%"))
-    chosen = worst(predictions, lambda one: one.ratio, "min")
-    if chosen.ratio < targets.gm_ratio:
-        misses.append(Miss("gm_ratio", "tail", chosen.point, f"{chosen.ratio:.4f}", f"at least {targets.gm_ratio:g}"))
+        if abs(chosen.errors[group]) > targets.bias_error:
+            misses.append(Miss("bias_error", group, chosen.point, f"{100 * chosen.errors[group]:+.2f}%",
+                               f"{100 * targets.bias_error:g}%"))
+    # capacity before the ratio, since its remedy, a few more tail units, is the cheaper
     chosen = worst(predictions, lambda one: one.capacity, "min")
     if chosen.capacity < targets.capacity * targets.peak_iz:
         misses.append(Miss("capacity", "tail", chosen.point, f"m I_mid/k of {1e6 * chosen.capacity:.2f} uA",
                            f"at least {targets.capacity:g} x {1e6 * targets.peak_iz:g} uA of peak i_z"))
+    chosen = worst(predictions, lambda one: one.ratio, "min")
+    if chosen.ratio < targets.gm_ratio:
+        misses.append(Miss("gm_ratio", "tail", chosen.point, f"{chosen.ratio:.4f}", f"at least {targets.gm_ratio:g}"))
     chosen = worst(predictions, lambda one: one.supply, "max")
     if chosen.supply > targets.supply:
         misses.append(Miss("supply", "pmirror", chosen.point, f"{1e6 * chosen.supply:.2f} uA from VDD at the upper edge",
                            f"at most {1e6 * targets.supply:g} uA"))
     return misses
+
+
+def binding(targets, misses):
+    return [miss for miss in misses if miss.budget not in targets.reported]
 
 
 def judge_window(targets, least, sigma):
@@ -299,7 +404,8 @@ def window_sigma(sizes, tables, mismatch, targets, predictions):
 
 
 def judge_offset(targets, sizes, mismatch, predictions):
-    """sigma(v_os) and the systematic offset at the middle of the window, V, and the miss if the plan sizes for it."""
+    """sigma(v_os) and the systematic offset at the middle of the window, V, and the miss of the plan: the offset
+    itself where the plan sizes for it, and the reach of the input null where the plan nulls it."""
     # The mismatch fit is made at tt and 27 C only.
     typical = next((one for one in predictions if one.point == TYPICAL), None)
     if typical is None:
@@ -308,14 +414,17 @@ def judge_offset(targets, sizes, mismatch, predictions):
     chosen = worst(predictions, lambda one: abs(one.middle.offset / one.middle.gm), "max")
     systematic = chosen.middle.offset / chosen.middle.gm
     miss = None
+    value = f"sigma(v_os) {1e3 * sigma:.3f} mV, systematic {1e3 * systematic:+.3f} mV"
     if targets.offset == "size" and max(sigma, abs(systematic)) > targets.offset_sigma:
-        value = f"sigma(v_os) {1e3 * sigma:.3f} mV, systematic {1e3 * systematic:+.3f} mV"
         miss = Miss("offset", "pair", chosen.point if abs(systematic) > sigma else typical.point, value,
                     f"at most {1e3 * targets.offset_sigma:g} mV each")
+    reach = abs(systematic) + targets.null_range * sigma
+    if targets.offset == "null" and reach > targets.null_reach:
+        miss = Miss("null_reach", "nmirror", chosen.point, f"{1e3 * reach:.3f} mV ({value}, {targets.null_range:g} sigma)",
+                    f"at most {1e3 * targets.null_reach:g} mV")
     return sigma, systematic, chosen.point, miss
 
 # GROUPS
-MIRROR_INPUT = 2  # units of each PMOS mirror input
 MIDDLE_REPLICA = 2  # units of the middle replica and of its source
 BIAS_INPUT = 2  # units of the IBIAS diode
 TAIL_DRAIN = 0.5  # V, the tail's VDS when its weak-inversion limit is read
@@ -370,6 +479,7 @@ class Choice:
     lengths: dict = None  # group: index of its length
     extra: int = 0  # tail units beyond the nominal count
     scale: int = 0  # index of the replica scale
+    inputs: int = 0  # index of the mirror input units
 
     def k(self, targets):
         return targets.windows[self.window]
@@ -393,7 +503,8 @@ def groups(targets, tables, choice):
     tail = _even(targets.capacity * targets.peak_iz * float(k) / (m * unit_current)) + choice.extra
     middle = tail * unit_current
     pair = _even(float(k) * middle / 2 / (UNIT * weak_limit(tables, targets, lengths["pair"], PAIR_DRAIN, PAIR_SOURCE)))
-    output = m * MIRROR_INPUT
+    inputs = targets.mirror_inputs[choice.inputs]
+    output = m * inputs
     turn = _even(output / 2)
     for name, count in (("tail", tail), ("pair", pair), ("pmirror", output)):
         if count > MOST_UNITS:
@@ -405,7 +516,7 @@ def groups(targets, tables, choice):
     return CellSizes("ota", [
         group("tail", "nfet", {"MT": tail, "MRL": p, "MRM": middle_replica, "MRH": q}, "VSS"),
         group("pair", "nfet", {"M1": pair, "M2": pair}, "VSS"),
-        group("pmirror", "pfet", {"MPA": MIRROR_INPUT, "MPAO": output, "MPB": MIRROR_INPUT, "MPBO": output}, "VDD"),
+        group("pmirror", "pfet", {"MPA": inputs, "MPAO": output, "MPB": inputs, "MPBO": output}, "VDD"),
         group("nmirror", "nfet", {"MNC": turn, "MNCO": turn}, "VSS"),
         group("pbias", "pfet", {"MPD": line, "MPL": q, "MPM": middle_replica, "MPH": p}, "VDD"),
         group("nbias", "nfet", {"MNI": BIAS_INPUT, "MNS": source}, "VSS"),
@@ -425,58 +536,144 @@ class Result:
     systematic_point: Point
     window_sigma: float  # of ln(I_H/I_L)
     attempts: list  # one line for each design tried
+    misses: list = dataclasses.field(default_factory=list)  # of the reported budgets
 
 
-def size(targets, tables, mismatch, log=None):
-    choice = Choice(lengths={group: 0 for group in GROUPS})
-    attempts = []
+def delay_point(targets):
+    """Slow, hot and at the lowest supply, where the mirrors are slowest: the point at which candidates are ranked."""
+    return Point("ss" if "ss" in targets.corners else targets.corners[0], min(targets.supplies), max(targets.temperatures))
+
+
+def quick_points(targets):
+    """The points where the sizer's budgets have been worst: slow and hot at the lowest supply (delay), fast and
+    hot at the highest (supply, copy errors and the systematic offset), cold at either supply (ratio and capacity),
+    and the typical point."""
+    low, high = min(targets.supplies), max(targets.supplies)
+    cold, hot = min(targets.temperatures), max(targets.temperatures)
+    wanted = [("ss", low, hot), ("ff", high, hot), ("sf", high, hot), ("ff", high, cold), ("sf", high, cold), ("fs", low, cold)]
+    found = [Point(*one) for one in wanted if one[0] in targets.corners]
+    found += [TYPICAL] if TYPICAL in points(targets) else []  # where sigma(v_os) is predicted
+    return found or extremes(targets)
+
+
+def mirrors(targets, tables):
+    """Every m and pair of mirror lengths, the least delay first, and ties in the order of the candidates. Each is
+    ranked at one point by the worse of its two delays over its budget, with the other choices at their first."""
+    point = delay_point(targets)
+    ranked = []
+    for ratio in range(len(targets.ratios)):
+        for inputs in range(len(targets.mirror_inputs)):
+            for p in range(len(targets.lengths["pmirror"])):
+                for n in range(len(targets.lengths["nmirror"])):
+                    choice = Choice(ratio=ratio, inputs=inputs, lengths={group: 0 for group in GROUPS} | {"pmirror": p, "nmirror": n})
+                    try:
+                        one = predict(groups(targets, tables, choice), tables, targets, [point])[0]
+                    except SizeError:
+                        continue
+                    score = max(one.delay_lower / targets.delay_lower, one.delay_upper / targets.delay_upper)
+                    ranked.append((score, ratio, inputs, p, n))
+    if not ranked:
+        raise SizeError(f"no mirror candidate has an operating point at {point}")
+    return [Choice(ratio=ratio, inputs=inputs, lengths={group: 0 for group in GROUPS} | {"pmirror": p, "nmirror": n})
+            for _, ratio, inputs, p, n in sorted(ranked)]
+
+
+def describe(targets, sizes, choice, misses, predictions=None):
+    line = (f"k {choice.k(targets)}, m {choice.m(targets)}, mirror inputs {targets.mirror_inputs[choice.inputs]}, "
+            f"replicas x{choice.s(targets)}, lengths "
+            + " ".join(f"{group.name} {group.l:g}" for group in sizes.groups) + f", tail {sizes.groups[0].members['MT']} units")
+    if predictions:
+        lower, upper = (worst(predictions, lambda one: getattr(one, f"delay_{edge}"), "max") for edge in ("lower", "upper"))
+        line += f", delay {1e9 * lower.delay_lower:.2f} ns lower and {1e9 * upper.delay_upper:.2f} ns upper"
+    return line + ": " + ("; ".join(map(str, misses)) or "all budgets met")
+
+
+def within_supply(targets, predictions, choice):
+    """Whether the next k may still meet the supply: the upper edge's current grows as k squared at a given m."""
+    grown = (choice.window + 1 < len(targets.windows)
+             and max(one.supply for one in predictions) * float(targets.windows[choice.window + 1] / choice.k(targets)) ** 2)
+    return bool(grown) and grown <= targets.supply
+
+
+def fit(targets, tables, mismatch, choice, attempts, log=None):
+    """The design of one mirror choice: k, the added tail units, the replica scale and the bias lengths follow their
+    misses. Returns the result, or None where a miss has no remedy within the choice; a reported budget's miss is
+    carried, not remedied."""
     while True:
         sizes = groups(targets, tables, choice)
-        predictions = predict(sizes, tables, targets, extremes(targets))
-        misses = judge(targets, predictions)
-        if not misses:
-            predictions = predict(sizes, tables, targets)
-            misses = judge(targets, predictions)
+        lengths = wiring(sizes)
+        # a few hard points first, then the outer supplies and temperatures, then all
+        for chosen in (quick_points(targets), extremes(targets), None):
+            predictions = predict(sizes, tables, targets, chosen, lengths)
+            misses = binding(targets, judge(targets, predictions))
+            if not misses and chosen is not None and any(one.point == TYPICAL for one in predictions):
+                # the null's reach from the points so far, which hold the worst systematic offset of every
+                # design sized yet; it is judged again at every point below
+                misses = [miss for miss in judge_offset(targets, sizes, mismatch, predictions)[3:] if miss]
+            if misses:
+                break
         spread = None
         if not misses:
             spread = window_sigma(sizes, tables, mismatch, targets, predictions)
             miss = judge_window(targets, worst(predictions, lambda one: one.ratio, "min"), spread)
             misses = [miss] if miss else []
-        k, m = choice.k(targets), choice.m(targets)
-        summary = (f"k {k}, m {m}, replicas x{choice.s(targets)}, lengths " + " ".join(f"{group.name} {group.l:g}" for group in sizes.groups)
-                   + f", tail {sizes.groups[0].members['MT']} units: " + ("; ".join(map(str, misses)) or "all budgets met"))
+        if not misses:
+            sigma, systematic, where, miss = judge_offset(targets, sizes, mismatch, predictions)
+            misses = [miss] if miss else []
+        summary = describe(targets, sizes, choice, misses, predictions)
         attempts.append(summary)
         if log:
             log(summary)
         if not misses:
-            sigma, systematic, where, miss = judge_offset(targets, sizes, mismatch, predictions)
-            if miss:
-                raise SizeError(str(miss))
-            return Result(sizes, predictions, choice, k, m, sigma, systematic, where, spread, attempts)
+            return Result(sizes, predictions, choice, choice.k(targets), choice.m(targets), sigma, systematic, where, spread,
+                          attempts, judge(targets, predictions))
 
-        # Each miss has its own remedy; a miss with none left stops the sizer. Every mirror that misses is
-        # lengthened at once, because the other budgets are judged again after it.
-        mirrors = [miss for miss in misses if miss.budget == "mirror_error"]
-        for miss in mirrors:
+        # Each miss has its own remedy; every bias group that misses is lengthened at once, because the other
+        # budgets are judged again after it.
+        errors = [miss for miss in misses if miss.budget == "bias_error"]
+        for miss in errors:
             if choice.lengths[miss.group] + 1 == len(targets.lengths[miss.group]):
                 raise SizeError(f"{miss}; no candidate length is left")
             choice.lengths[miss.group] += 1
-        miss = misses[0]
-        if mirrors:
+        if errors:
             continue
-        if miss.budget == "gm_ratio" and choice.window + 1 < len(targets.windows):
+        miss = misses[0]
+        if miss.budget == "gm_ratio" and choice.window + 1 < len(targets.windows) and within_supply(targets, predictions, choice):
             choice.window += 1
-            choice.ratio, choice.extra = 0, 0
+            choice.extra = 0
         elif miss.budget == "capacity" and choice.extra < MOST_UNITS:
             short = targets.capacity * targets.peak_iz / min(one.capacity for one in predictions) - 1
             choice.extra += _even(short * sizes.groups[0].members["MT"])
-        elif miss.budget == "supply" and choice.ratio + 1 < len(targets.ratios):
-            choice.ratio += 1
-            choice.extra = 0
         elif miss.budget == "gm_ratio_mc" and choice.scale + 1 < len(targets.replica_scales):
-            choice.scale += 1
+            # sigma falls as the root of the replica units, so the least scale that reaches the ratio is known
+            least = worst(predictions, lambda one: one.ratio, "min").ratio
+            wanted = (choice.s(targets) * (spread * targets.mismatch_sigmas / math.log(least / targets.gm_ratio_mc)) ** 2
+                      if least > targets.gm_ratio_mc else math.inf)
+            choice.scale = next((index for index, scale in enumerate(targets.replica_scales) if scale >= wanted and index > choice.scale),
+                                len(targets.replica_scales) - 1)
+        elif miss.budget in REPORTABLE:
+            # The choices come least delay first, so no later one meets a delay that this one misses.
+            raise SizeError(f"{miss}; no m or mirror length of less delay meets the other budgets")
+        elif miss.budget in ("supply", "null_reach", "gm_ratio"):
+            return None  # another m or mirror length may meet it
         else:
             raise SizeError(f"{miss}; no size meets it")
+
+
+def size(targets, tables, mismatch, log=None):
+    """The mirror choice of least delay that meets every binding budget; the first miss of the last choice stops the
+    sizer where none does."""
+    attempts = []
+    carried = None
+    for choice in mirrors(targets, tables):
+        if carried:
+            # the bias lengths that one choice needed hold for the next
+            choice.lengths.update({group: carried.lengths[group] for group in BIAS_GROUPS})
+        found = fit(targets, tables, mismatch, choice, attempts, log)
+        if found:
+            return found
+        carried = choice
+    raise SizeError(f"{attempts[-1].split(': ', 1)[1].split('; ')[0]}; no m or mirror length meets it")
 
 
 # OUTPUT
@@ -491,6 +688,8 @@ def figures(targets, result):
     ratio, ratio_at = worst_of(lambda one: one.ratio, "min")
     capacity, capacity_at = worst_of(lambda one: one.capacity, "min")
     supply, supply_at = worst_of(lambda one: one.supply, "max")
+    upper, upper_at = worst_of(lambda one: one.delay_upper, "max")
+    lower, lower_at = worst_of(lambda one: one.delay_lower, "max")
     middle = [one.middle.tail for one in predictions]
     slopes = {}
     for temperature in targets.temperatures:
@@ -511,6 +710,10 @@ def figures(targets, result):
         "capacity_at": capacity_at,
         "supply_ua_greatest": figure(1e6 * supply.supply),
         "supply_at": supply_at,
+        "delay_upper_ns": [figure(1e9 * min(one.delay_upper for one in predictions), 3), figure(1e9 * upper.delay_upper, 3)],
+        "delay_upper_at": upper_at,
+        "delay_lower_ns": [figure(1e9 * min(one.delay_lower for one in predictions), 3), figure(1e9 * lower.delay_lower, 3)],
+        "delay_lower_at": lower_at,
         "gm_us_range": [figure(1e6 * min(one.steps[0].gm for one in predictions)),
                         figure(1e6 * max(one.steps[-1].gm for one in predictions))],
         "s_per_v": slopes,
@@ -521,18 +724,21 @@ def figures(targets, result):
     }
     if targets.offset == "null":
         found["null_range_mv"] = figure(1e3 * null, 3)
+    found["unmet"] = [str(miss) for miss in result.misses]
     return found
 
 
 def lines(targets, result):
     """The [ota] section of sizes.toml."""
-    found = ["[ota]", f'note = "sized by filmek size: k = {result.k}, m = {result.m}"', ""]
+    mirrors = " ".join(f"{group.name} {group.l:g} um" for group in result.sizes.groups if group.name in ("pmirror", "nmirror"))
+    inputs = result.sizes.group_of("MPA").members["MPA"]
+    found = ["[ota]", f'note = "sized by filmek size: k = {result.k}, m = {result.m}, mirror inputs {inputs}, {mirrors}"', ""]
     for group in result.sizes.groups:
         found += group_lines("ota", group)
     return found + table_lines("ota.predicted", figures(targets, result))
 
 
-PREDICTED = ("corner", "vdd", "temp", "step", "vb_v", "itail_ua", "gm_us", "pair_gmid")
+PREDICTED = ("corner", "vdd", "temp", "step", "vb_v", "itail_ua", "gm_us", "pair_gmid", "delay_ns")
 
 
 def predicted_text(predictions):
@@ -540,5 +746,5 @@ def predicted_text(predictions):
     for one in predictions:
         for index, step in enumerate(one.steps):
             lines.append(f"{one.point.corner},{one.point.vdd:g},{one.point.temperature:g},{index},{step.vb:.6f},"
-                         f"{1e6 * step.tail:.6g},{1e6 * step.gm:.6g},{step.pair_gmid:.4f}")
+                         f"{1e6 * step.tail:.6g},{1e6 * step.gm:.6g},{step.pair_gmid:.4f},{1e9 * step.delay:.4f}")
     return "\n".join(lines) + "\n"

@@ -7,12 +7,19 @@ gm_ratio = 3.5
 gm_ratio_mc = 3.0  # over mismatch, the least ratio of the points less mismatch_sigmas
 mismatch_sigmas = 3.0
 supply_ua = 150.0
+delay_upper_ns = 1.5
+delay_lower_ns = 3.0
+reported = ["delay_upper", "delay_lower"]
 weak = 0.97
-mirror_error = 0.05
+bias_error = 0.05
 offset = "null"
 offset_mv = 1.0
 null_range = 4.0
+null_reach_mv = 12.1
+wire_ff_per_um = 0.2
+junction_ff = 2.0
 ratios = [2, 3, 4]
+mirror_inputs = [2]
 windows = ["2", "9/4", "5/2"]
 replica_scales = [1, 2, 3, 4, 6, 8]  # of the edge replicas and their sources, least first
 
