@@ -464,7 +464,7 @@ def test_node_model_that_leads_fails_the_comparison(tmp_path, targets, result, s
     comparison above must fail on it."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "filmek", copy / "filmek")
-    applied = subprocess.run(["git", "apply", str(LEAD_PATCH)], cwd=copy, capture_output=True, text=True)
+    applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(LEAD_PATCH)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
     sizes = tmp_path / "sizes.toml"
     sizes.write_text("\n".join(ota.lines(targets, result)) + "\n")

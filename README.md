@@ -26,11 +26,11 @@ A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by
 
 ## Sizer
 
-`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, judges the budgets (mirror copy error, G ratio over the window, output capacity, supply current at the upper edge, and the G ratio over mismatch), and applies each miss's remedy in turn: a longer mirror, the next k, more tail units, the next m or larger replicas. A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures. The conveyor stage (filmek/size/conveyor.py) finds the conveyor's operating point from the tables, builds its small-signal network with the tiler's wiring on every net, and solves it for r_x, the lag of x behind z, the peak of the follower's gain, the copies' errors and delay, and sigma(alpha_p) from the mismatch fit. It takes the candidate of least lag that meets the binding budgets, and writes the budgets that it is allowed only to report (targets.toml, `reported`) beside the sizes when they are missed. The pole model of the port loop (filmek/size/loop.py) joins the two stages: it gives C_P for 45 degrees with the state at the upper edge and the pinch at both edges at every point.
+`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, and solves G at 1 MHz on the small-signal network of the signal path, with the tiler's metal and each unit's diffusion, for its delay at both edges of the window. It ranks every m, length of the signal mirrors and count of mirror input units by that delay, and takes the first that meets the binding budgets: the G ratio over the window, the output capacity, the supply current at the upper edge, the G ratio over mismatch, the copy error of the bias groups, and the reach of the input null, which the systematic offset and 4 sigma(v_os) must stay within. Within each, a miss's remedy is applied in turn: a longer bias group, more tail units, the next k or larger replicas. The delay budgets are written beside the sizes when missed (targets.toml, `reported`). A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures. The conveyor stage (filmek/size/conveyor.py) finds the conveyor's operating point from the tables, builds its small-signal network with the tiler's wiring on every net, and solves it for r_x, the lag of x behind z, the peak of the follower's gain, the copies' errors and delay, and sigma(alpha_p) from the mismatch fit. It takes the candidate of least lag that meets the binding budgets, and writes the budgets that it is allowed only to report (targets.toml, `reported`) beside the sizes when they are missed. The pole model of the port loop (filmek/size/loop.py) joins the two stages: it gives C_P for 45 degrees with the state at the upper edge and the pinch at both edges at every point.
 
 ## Status
 
-The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The OTA meets its G ratio and prediction rows, and the conveyor its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the conveyor datasheet gives the figures and the run that made them, and the conveyor study the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 

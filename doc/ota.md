@@ -5,7 +5,7 @@ The OTA is the first stage of the VDCC. It drives i_z = G (v_p - v_n) into z, an
 ## Design
 
 - **Pair and tail.** The NMOS pair M1/M2 (26 units each at L = 1 um) sits on the tail MT (50 units), whose gate is vb. Their unit currents are chosen so that at the upper edge of the window both keep at least 97% of their weak-inversion gm/ID at every corner and temperature, so G stays close to proportional to the tail current.
-- **Output.** M1 drains into the diode MPA, which MPAO copies into z with a ratio m = 2. M2 drains into MPB, whose copy MPBO is turned by MNC/MNCO and sunk from z. The PMOS mirrors are at L = 3 um, for a copy error within 5% at every point.
+- **Output.** M1 drains into the diode MPA, which MPAO copies into z with a ratio m = 2. M2 drains into MPB, whose copy MPBO is turned by MNC/MNCO and sunk from z. The mirrors are sized for their delay first: the PMOS mirrors at L = 1.5 um and the NMOS mirror at L = 2 um are the shortest that keep the supply within 150 uA and the systematic offset and 4 sigma(v_os) within the input null's reach of 12.1 mV (OTA study, Delay).
 - **Window.** IBIAS (10 uA) enters MNI and is copied by MNS into the PMOS line MPD. MPL, MPM and MPH copy the line into the diode replicas MRL, MRM and MRH of the tail, whose current densities are in the ratio 1 : 2 : 4. Their gates are vbl, vb0 and vbh, the lower edge I_mid/k, the middle I_mid and the upper edge k I_mid of the tail current, with k = 2. The replicas are sized so that the G ratio over the window holds at three sigma of mismatch.
 
 The device table, written from the sizes, is the document OTA devices. The cell holds 163 unit fingers and 12 dummies in 6 rows, and measures 184.36 x 64.01 um (11801 um2 since the rows are placed by connectivity). The OTA study covers the sizing, the accuracy of the prediction, the slope and the open points.
@@ -25,24 +25,26 @@ The device table, written from the sizes, is the document OTA devices. The cell 
 
 ## Figures
 
-The figures come from the sign-off run of commit 7376e34 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), whose verdict was SIGNOFF OPEN. Its values are kept in doc/runs/signoff-7376e34.csv. The testbench is benches/tuning.sp. It holds vb at vbl, at vb0, at vbh and half-way between them, with p and n at VREF, and reads G from a differential AC input at 1 kHz.
+The figures come from the sign-off run of commit 5869084 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), whose verdict was SIGNOFF FAIL before its two delay rows entered signoff/pending (SIGNOFF OPEN since). Its values are kept in doc/runs/signoff-5869084.csv. The testbench is benches/tuning.sp. It holds vb at vbl, at vb0, at vbh and half-way between them, with p and n at VREF, and reads G from a differential AC input at 1 kHz, the delay of G from its phase at 1 MHz against 1 kHz at vbl and vbh, and the supply at vbh.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| G ratio over the window, vbh over vbl | at least 3 | 3.564 | sf, 125 C, 3.0 V | met |
-| G ratio over the window, the sizer's budget (own) | at least 3.5 | 3.564 | sf, 125 C, 3.0 V | met |
-| G ratio, 40 mismatch samples at tt (own) | at least 3 | 3.254 | sample 20 | met |
-| G predicted by the tables against ngspice, worst step | at most 15% | 0.604% | fs, -40 C, 3.6 V | met |
-| G predicted against ngspice, the sizer's budget (own) | at most 7.5% | 0.604% | fs, -40 C, 3.6 V | met |
+| G ratio over the window, vbh over vbl | at least 3 | 3.602 | sf, 125 C, 3.6 V | met |
+| G ratio over the window, the sizer's budget (own) | at least 3.5 | 3.602 | sf, 125 C, 3.6 V | met |
+| G ratio, 40 mismatch samples at tt (own) | at least 3 | 3.165 | sample 8 | met |
+| G predicted by the tables against ngspice, worst step | at most 15% | 0.615% | ss, -40 C, 3.0 V | met |
+| G predicted against ngspice, the sizer's budget (own) | at most 7.5% | 0.615% | ss, -40 C, 3.0 V | met |
+| Delay of G at 1 MHz, upper edge (own) | at most 1.5 ns | 3.96 ns (2.63 ns least) | ss, 125 C, 3.0 V | missed, pending |
+| Delay of G at 1 MHz, lower edge (own) | at most 3 ns | 7.78 ns (5.36 ns least) | ss, 125 C, 3.0 V | missed, pending |
+| Supply from VDD with vb at vbh, IBIAS apart (own) | at most 150 uA | 149.7 uA (134.8 uA least) | ff, 125 C, 3.6 V | met |
 
-The fault mirror_m (MPA one unit short) fails the prediction row at 32.9% in the same run, and the fault check catches it.
+The fault mirror_m (MPA one unit short) fails the prediction row at 32.5 to 33.1% in the same run, and the fault check catches it.
 
-The OTA study gives these figures from the schematic at all 45 points.
+The sizer predicts these figures at all 45 points (sizes.toml).
 
 | Figure | Value | Where |
 |---|---|---|
-| G at the lower and upper edge | 164 to 1046 uS | predicted by the sizer |
-| S = d ln G / dVB | 21.8 to 22.1, 17.0 to 17.2 and 12.8 to 12.9 /V | at -40, 27 and 125 C |
-| supply current with vb at vbh, IBIAS apart | 134 to 148.0 uA (budget 150 uA) | most at sf, 3.6 V, 125 C |
-| delay of G at 1 MHz | 3.0 to 7.8 ns (loop budget 2.5 ns in all) | most at ss, 3.0 V, 125 C, lower edge; missed, pending |
-| input offset, predicted | sigma 2.21 mV, systematic -3.25 mV | nulled during RST, not built yet |
+| G at the lower and upper edge | 165.7 to 1056 uS | |
+| S = d ln G / dVB | 21.7 to 22.0, 17.0 to 17.2 and 12.9 /V | at -40, 27 and 125 C |
+| delay of G at 1 MHz | 2.87 to 4.15 ns upper edge, 5.61 to 7.76 ns lower edge | most at ss, 3.0 V, 125 C |
+| input offset | sigma 2.28 mV, systematic -2.48 mV; the null must reach 11.6 mV of its planned 12.1 mV | nulled during RST, not built yet |
