@@ -25,7 +25,7 @@ The device table, written from the sizes, is the document OTA devices. The cell 
 
 ## Figures
 
-The figures come from the sign-off run of commit 5869084 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), whose verdict was SIGNOFF FAIL before its two delay rows entered signoff/pending (SIGNOFF OPEN since). Its values are kept in doc/runs/signoff-5869084.csv. The testbench is benches/tuning.sp. It holds vb at vbl, at vb0, at vbh and half-way between them, with p and n at VREF, and reads G from a differential AC input at 1 kHz, the delay of G from its phase at 1 MHz against 1 kHz at vbl and vbh, and the supply at vbh.
+The figures come from the sign-off run of commit 5869084 (`signoff run signoff/memcap.toml`, extracted netlist, parasitic capacitance only), whose verdict was SIGNOFF FAIL on the two delay rows alone. With those rows in signoff/pending, the run of da25b73 on the same sizes ends in SIGNOFF OPEN. Its values are kept in doc/runs/signoff-5869084.csv. The testbench is benches/tuning.sp. It holds vb at vbl, at vb0, at vbh and half-way between them, with p and n at VREF, and reads G from a differential AC input at 1 kHz, the delay of G from its phase at 1 MHz against 1 kHz at vbl and vbh, and the supply at vbh.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
