@@ -427,6 +427,28 @@ def test_prediction_against_a_direct_ngspice_run(tmp_path, kit, result):
         assert gm == pytest.approx(1e6 * predicted.gm, rel=0.05), f"step {index}"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_mirror_choices_come_least_delay_first_in_either_order(monkeypatch, targets, tables, order):
+    """Four choices whose delays over their budgets are unequal, in either order of the lengths' delays: the ranking
+    follows the worse of the two edges, not the order of the candidates."""
+    planned = dataclasses.replace(targets, ratios=(2, 3), mirror_inputs=(2,), lengths=dict(targets.lengths, pmirror=(1.0, 4.0), nmirror=(1.0,)))
+    # lower and upper delay (ns) by m and PMOS mirror length; the worse of lower/3 and upper/1.5 ranks
+    delays = {(2, 1.0): (6.0, 1.0), (2, 4.0): (3.0, 2.4), (3, 1.0): (2.0, 3.3), (3, 4.0): (4.5, 1.0)}
+    if order < 0:
+        delays = {key: (upper * 2, lower / 2) for key, (lower, upper) in delays.items()}
+
+    def stand_in(sizes, tables, targets, chosen=None, lengths=None):
+        m = sizes.group_of("MPAO").members["MPAO"] // sizes.group_of("MPA").members["MPA"]
+        lower, upper = delays[(m, sizes.group_of("MPA").l)]
+        return [SimpleNamespace(delay_lower=1e-9 * lower, delay_upper=1e-9 * upper)]
+
+    monkeypatch.setattr(ota, "predict", stand_in)
+    ranked = [(choice.m(planned), planned.lengths["pmirror"][choice.lengths["pmirror"]]) for choice in ota.mirrors(planned, tables)]
+    scores = {key: max(lower / 3, upper / 1.5) for key, (lower, upper) in delays.items()}
+    assert ranked == sorted(scores, key=scores.get)
+    assert len(set(scores.values())) == 4
+
+
 # DELAY AGAINST NGSPICE
 LEAD_PATCH = CASES / "ota_lead.patch"
 

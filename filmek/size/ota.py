@@ -557,8 +557,9 @@ def quick_points(targets):
 
 
 def mirrors(targets, tables):
-    """Every m and pair of mirror lengths, the least delay first, and ties in the order of the candidates. Each is
-    ranked at one point by the worse of its two delays over its budget, with the other choices at their first."""
+    """Every m, count of mirror input units and pair of mirror lengths, the least delay first, and ties in the order
+    of the candidates. Each is ranked at one point by the worse of its two delays over its budget, with the other
+    choices at their first."""
     point = delay_point(targets)
     ranked = []
     for ratio in range(len(targets.ratios)):
@@ -589,7 +590,8 @@ def describe(targets, sizes, choice, misses, predictions=None):
 
 
 def within_supply(targets, predictions, choice):
-    """Whether the next k may still meet the supply: the upper edge's current grows as k squared at a given m."""
+    """Whether the next k may still meet the supply: the upper edge's current grows as k squared at a given m. The
+    whole supply is scaled, the bias lines with it, so the estimate errs towards refusing the next k."""
     grown = (choice.window + 1 < len(targets.windows)
              and max(one.supply for one in predictions) * float(targets.windows[choice.window + 1] / choice.k(targets)) ** 2)
     return bool(grown) and grown <= targets.supply
@@ -665,14 +667,18 @@ def size(targets, tables, mismatch, log=None):
     sizer where none does."""
     attempts = []
     carried = None
+    extras = {}  # (m, k) index: the tail units added for the capacity, which is the tail's current times m
     for choice in mirrors(targets, tables):
         if carried:
             # the bias lengths that one choice needed hold for the next
             choice.lengths.update({group: carried.lengths[group] for group in BIAS_GROUPS})
+        choice.extra = extras.get((choice.ratio, choice.window), 0)
         found = fit(targets, tables, mismatch, choice, attempts, log)
         if found:
             return found
         carried = choice
+        if choice.window == 0:
+            extras[(choice.ratio, 0)] = choice.extra
     raise SizeError(f"{attempts[-1].split(': ', 1)[1].split('; ')[0]}; no m or mirror length meets it")
 
 
