@@ -14,7 +14,7 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 | `make sizes` | runs `make size` and copies its sizes.toml over designs/memcap/sizes.toml; sign-off holds the two equal |
 | `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
-`make` and `make test` are the whole set-up on a fresh clone beside the machine's tools (ngspice, Magic, Netgen, KLayout, signoff, GNU make and patch). Each installs numpy and scipy from PyPI where python3 lacks them, and `make test` installs pytest too. CI runs just these two after its installs. On a fresh clone of 2f01e61 on two cores the whole of .ci/run took 7 min 58 s: the installs 10 s, the tables 1 min 31 s, the mismatch fit 22 s, the 862 unit tests 54 s, netlists and tiling 4 s, the sizer 1 min 56 s and sign-off 3 min 0 s (from the times of its log lines). An earlier run of 7129d0c on the same two cores, while other work shared the machine, took 15 min 3 s.
+`make` and `make test` are the whole set-up on a fresh clone beside the machine's tools (ngspice, Magic, Netgen, KLayout, signoff, GNU make and patch). Each installs numpy and scipy from PyPI where python3 lacks them, and `make test` installs pytest too. CI runs just these two after its installs. On a fresh clone of bebea65 on two cores the whole of .ci/run took 10 min 45 s: the installs 3 s, the tables 1 min 23 s, the mismatch fit 25 s, the 919 unit tests 1 min 19 s, netlists and tiling 2 s, the sizer 4 min 32 s (the OTA's ranking of its mirror choices 40 s and its search 2 min 51 s) and sign-off 3 min 1 s (from the times of its log lines). The run of 2f01e61, before the OTA's delay search, took 7 min 58 s with the sizer at 1 min 56 s.
 
 Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
 

@@ -13,11 +13,11 @@ The OTA is the first stage of the VDCC. Its transconductance G = i_z / (v_p - v_
 | PMOS bias | 4 | MPD 12, MPL 3, MPM 6, MPH 6 |
 | NMOS bias | 2 | MNI 2, MNS 1 |
 
-The signal mirrors are sized for their delay first (see Delay): the sizer ranks every m, mirror length and input count by its delay and takes the first that meets the supply, the G ratio, the capacity, the ratio over mismatch and the reach of the input null. The bias groups are lengthened for their copy error (5% budget, worst at ff, 3.6 V, 125 C), the tail has two units added for the output capacity, and the edge replicas and their sources are tripled for the G ratio over mismatch (see Window over mismatch). `make sizes` took 6 min 51 s on one core for both stages, most of it the OTA's 214 attempts.
+The signal mirrors are sized for their delay first (see Delay): the sizer ranks every m, mirror length and input count by its delay and takes the first that meets the supply, the G ratio, the capacity, the ratio over mismatch and the reach of the input null. The bias groups are lengthened for their copy error (5% budget, worst at ff, 3.6 V, 125 C), the tail has two units added for the output capacity, and the edge replicas and their sources are tripled for the G ratio over mismatch (see Window over mismatch). In CI's run of bebea65 on two cores the OTA's ranking of its 168 mirror choices took 40 s and its 111 attempts 2 min 51 s.
 
 ## Square law, tables and ngspice
 
-`python3 doc/studies/ota.py --commit 136fcaa` ran the tuning testbench, on the first sizes (PMOS mirrors at 3 um, NMOS mirror at 1 um), on the schematic netlist (cells/ota.spice) at all 45 points and compared G at each of the five state steps with two predictions. Its values are in doc/runs/ota_study-136fcaa.csv and ota_study_points-136fcaa.csv.
+`python3 doc/studies/ota.py --commit 136fcaa` ran the tuning testbench, on the sizes of that commit (PMOS mirrors at 3 um, NMOS mirror at 1 um), on the schematic netlist (cells/ota.spice) at all 45 points and compared G at each of the five state steps with two predictions. Its values are in doc/runs/ota_study-136fcaa.csv and ota_study_points-136fcaa.csv.
 
 - **Tables.** FILMEK's prediction, the one that predicted.csv holds and sign-off compares.
 - **Square law.** The paper's eqs. (4) and (5), g_m = k (V_B1 - V_Tn - V_SS) with k = B mu_n C_ox sqrt(1/2 (W/L)_tail (W/L)_pair), B = m = 2 and V_SS = 0. mu_n C_ox and V_Tn are fitted at each corner and temperature as a designer would, from a straight line of sqrt(ID) against VGS of the 1 um nfet in strong inversion (gm/ID of 2 to 5 /V, VDS 1 V). The fit gives mu_n C_ox of 52 to 109 uA/V^2 and V_Tn of 0.52 to 0.87 V.
@@ -35,7 +35,7 @@ The window lies between 0.51 and 0.98 V of VB, at or below the fitted V_Tn, so t
 
 ![Errors of G](ota/gm_errors.png)
 
-At fs, 3.6 V, -40 C, the point of the worst prediction error in the sign-off run, the tables are within -0.42 to +0.58% of the schematic over the five steps, the square law is 119 to 240% high, and the best line is -17.5 to +9.2%.
+At fs, 3.6 V, -40 C, the point of the worst prediction error in the sign-off run of 7376e34, the tables are within -0.42 to +0.58% of the schematic over the five steps, the square law is 119 to 240% high, and the best line is -17.5 to +9.2%.
 
 ## Slope and window
 
@@ -59,12 +59,13 @@ MT is common to both edges, so the G ratio over mismatch is set by the two edge 
 |---|---|---|---|---|
 | MRL 2, MRH 1, MPL 1, MPH 2 | 9.9% | 8.9% | 2.84 | spec run of 30e895b with the row added (doc/runs/ota_gm_ratio_mc-30e895b.csv) |
 | MRL 6, MRH 3, MPL 3, MPH 6 | 5.7% | 5.1% | 3.25 | sign-off of 7376e34 (doc/runs/signoff-7376e34.csv) |
+| the same, mirrors sized for delay | 5.7% | 5.2% | 3.17 | sign-off of 5869084 (doc/runs/signoff-5869084.csv) |
 
-A sample of 40 gives sigma to about 11%, so the prediction agrees with both runs. The first sizes failed the customer's ratio in one sample of 40, and the own row ota_gm_ratio_mc was added with the remedy. Tripling the replicas cost 4.4 uA of supply.
+A sample of 40 gives sigma to about 11%, so the prediction agrees with all three runs. The first sizes failed the customer's ratio in one sample of 40, and the own row ota_gm_ratio_mc was added with the remedy. Tripling the replicas cost 4.4 uA of supply.
 
 ## Offset
 
-The sizer predicts sigma(v_os) of 2.28 mV at the middle of the window (tt, 27 C), the pair and the three mirrors together, and a systematic offset of -2.48 mV at sf, 3.6 V, 125 C from the mirrors' VDS (the first sizes: 2.21 mV and -3.25 mV). The pair alone gives 1.12 mV at 104 um^2 a device. The offset is nulled at the OTA's input during RST, and the null's planned reach is 12.1 mV, the systematic offset and 4 sigma (architecture, Rest, reset and the floating nodes). The sizer now holds the design to that reach as a budget: the sized design needs 11.6 mV. The null is not built yet and stands in the pending row of the drift over mismatch.
+The sizer predicts sigma(v_os) of 2.28 mV at the middle of the window (tt, 27 C), the pair and the three mirrors together, and a systematic offset of -2.48 mV at sf, 3.6 V, 125 C from the mirrors' VDS (the sizes of 2b846b8: 2.21 mV and -3.25 mV). The pair alone gives 1.12 mV at 104 um^2 a device. The offset is nulled at the OTA's input during RST, and the null's planned reach is 12.1 mV, the systematic offset and 4 sigma (architecture, Rest, reset and the floating nodes). The sizer now holds the design to that reach as a budget: the sized design needs 11.6 mV. The null is not built yet and stands in the pending row of the drift over mismatch.
 
 ## Delay
 
@@ -72,7 +73,7 @@ The port loop gives the OTA a delay share of 1.5 ns at the upper edge and 3 ns a
 
 | Build | Run | Upper edge, extracted | Predicted | Lower edge, extracted | Predicted |
 |---|---|---|---|---|---|
-| first sizes (PMOS mirrors 3 um, NMOS 1 um) | direct ngspice run of the extracted netlist of 2b846b8 at ss, 3.0 V, 125 C | 7.25 ns | 7.60 ns | 13.03 ns | 13.29 ns |
+| sizes of 2b846b8 (PMOS mirrors 3 um, NMOS 1 um) | a direct ngspice run of the extracted netlist of 2b846b8 at ss, 3.0 V, 125 C, with the tuning bench's circuit and an AC point at 1 MHz (a scratch deck, not kept) | 7.25 ns | 7.60 ns | 13.03 ns | 13.29 ns |
 | delay first (PMOS mirrors 1.5 um, NMOS 2 um) | sign-off run of 5869084, 45 points (doc/runs/signoff-5869084.csv) | 2.63 to 3.96 ns | 2.87 to 4.15 ns | 5.36 to 7.78 ns | 5.61 to 7.76 ns |
 
 All four worst points are ss, 3.0 V, 125 C. At that point the devices alone give 4.14 ns at the lower edge (the schematic), the diffusion adds 1.5 ns and the metal 2.1 ns (the model with either left out). Most of the diffusion and metal sits on da and db: the pair's 26 drains and the 360 to 390 um of metal that joins them along the pair's row. The pair is that wide because it stays in weak inversion at the upper edge, and at the lower edge its drains are charged by a quarter of that current, so the lower edge misses by more.
@@ -100,7 +101,7 @@ The run holds 28 designs; the table leaves out lengths of 0.6 um and the slower 
 
 | Attempt | Where | Delay, lower / upper | What it cost or why it failed |
 |---|---|---|---|
-| First sizes, PMOS mirrors at 3 um for a 5% copy error | extracted, ss, 3.0 V, 125 C | 13.03 / 7.25 ns | |
+| Sizes of 2b846b8, PMOS mirrors at 3 um for a 5% copy error | extracted, ss, 3.0 V, 125 C | 13.03 / 7.25 ns | |
 | Mirrors sized for delay first, within the supply and the null's reach | sign-off of 5869084, 45 points | 5.36 to 7.78 / 2.63 to 3.96 ns | built; 0.3 uA of supply margin, 11.6 mV of the 12.1 mV reach |
 | An NMOS cascode on each pair drain with its gate 0.4 V above VREF, so that the pair's diffusion and most of its metal sit on a low-impedance node | the sizer's model, 6 points, cascodes of 4 to 16 units at 0.5 and 1 um | 3.8 to 9.0 / 1.4 to 3.5 ns; at best the lower edge of the plain design with the same mirrors (3.84 ns at 0.5 um) | at a quarter of the upper edge's current the cascode's gm is little above the diode's, and it adds its own node |
 | A VDS-matched turned mirror (stacked NMOS diodes, self-biased cascode) | the sizer's model, 6 points | 4.4 to 7.2 / 1.9 to 3.2 ns, slower than the plain mirror at each length | the stack puts MPBO's drain at two VGS and leaves it 0.3 to 0.7 V of VSD |
