@@ -50,20 +50,29 @@ def environment(name):
     return value
 
 
-# SIMULATED STEPS
-def simulated(folder):
-    path = folder / STEPS_FILE
+# THE DECK'S TABLES
+def table(path, header, what):
+    """The rows of a table that the deck writes with wrdata, each as (where, fields), under the header it names."""
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     except OSError as error:
-        raise Refused(f"the deck's steps cannot be read: {error}") from None
-    if not lines or lines[0] != STEPS_HEADER:
-        raise Refused(f"{path}: header is not {' '.join(STEPS_HEADER)}")
-    steps = {}
+        raise Refused(f"the deck's {what} cannot be read: {error}") from None
+    if not lines or lines[0] != header:
+        raise Refused(f"{path}: header is not {' '.join(header)}")
+    found = []
     for line, fields in enumerate(lines[1:], 2):
         where = f"{path}, line {line}"
-        if len(fields) != len(STEPS_HEADER):
-            raise Refused(f"{where}: {len(fields)} fields, not {len(STEPS_HEADER)}")
+        if len(fields) != len(header):
+            raise Refused(f"{where}: {len(fields)} fields, not {len(header)}")
+        found.append((where, fields))
+    return found
+
+
+# SIMULATED STEPS
+def simulated(folder):
+    path = folder / STEPS_FILE
+    steps = {}
+    for where, fields in table(path, STEPS_HEADER, "steps"):
         step = step_number(fields[0], f"{where}, step")
         vb = number(fields[1], f"{where}, vb_v")
         gm = number(fields[2], f"{where}, gm_us")
@@ -83,17 +92,8 @@ def delays(folder):
     """The delay of G at 1 MHz behind G at 1 kHz at each edge, ns: the phase lag over the angular frequency, with the
     phase difference taken within a half turn, so that a lead reads as a negative delay."""
     path = folder / EDGES_FILE
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise Refused(f"the deck's edges cannot be read: {error}") from None
-    if not lines or lines[0] != EDGES_HEADER:
-        raise Refused(f"{path}: header is not {' '.join(EDGES_HEADER)}")
     found = {}
-    for line, fields in enumerate(lines[1:], 2):
-        where = f"{path}, line {line}"
-        if len(fields) != len(EDGES_HEADER):
-            raise Refused(f"{where}: {len(fields)} fields, not {len(EDGES_HEADER)}")
+    for where, fields in table(path, EDGES_HEADER, "edges"):
         edge = step_number(fields[0], f"{where}, edge")
         if edge not in EDGES:
             raise Refused(f"{where}: edge {edge} is neither 0 (lower) nor 1 (upper)")

@@ -6,7 +6,7 @@ import numpy as np
 from ..design import CellSizes, Group
 from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, extremes, figure, group_lines, points, positive,
                    candidates, section, solve, table_lines, worst)
-from .network import Network, wiring
+from .network import Network, stamp, wiring
 from .. import luts
 
 UNIT_CURRENT = 5e-6  # A, of one 4/2 um NMOS mirror unit from IBIAS
@@ -286,13 +286,7 @@ class Model:
         if vds < 0:
             raise SizeError(f"{device} has its drain past its source at {self.point}")
         table = self._table(device)
-        point = table.point(group.l, vgs, vds, self._body(table, vsb))
-        count = self._fingers(device)
-        found = {quantity: count * point[quantity] for quantity in ("gm", "gds", "gmb", "cgs", "cgd", "cdb", "cgg")}
-        found["cgb"] = max(found["cgg"] - found["cgs"] - found["cgd"], 0.0)
-        # The tables give no source junction; a unit's source is drawn as its drain is.
-        found["csb"] = found["cdb"]
-        return found
+        return stamp(table.point(group.l, vgs, vds, self._body(table, vsb)), self._fingers(device))
 
     def network(self, bias):
         """The small-signal network of the devices, C1 and the wiring, without the compensation."""

@@ -1,6 +1,16 @@
 import numpy as np
 
 GROUND = ("VSS", "VDD")
+STAMPED = ("gm", "gds", "gmb", "cgs", "cgd", "cdb", "cgg")  # table quantities that a MOS stamp reads
+
+
+def stamp(point, count):
+    """A device's stamp quantities from its table point, for count table units. The tables give no source junction,
+    so a unit's source is drawn as its drain is."""
+    found = {quantity: count * point[quantity] for quantity in STAMPED}
+    found["cgb"] = max(found["cgg"] - found["cgs"] - found["cgd"], 0.0)
+    found["csb"] = found["cdb"]
+    return found
 CAPACITANCES = (("g", "s", "cgs"), ("g", "d", "cgd"), ("g", "b", "cgb"), ("d", "b", "cdb"), ("s", "b", "csb"))
 
 

@@ -9,7 +9,7 @@ from .. import luts, tomlfile
 from ..design import CellSizes, Group
 from .core import (SUPPLIES, UNIT, Miss, Point, SizeError, TYPICAL, candidates, choice, extremes, figure, group_lines, points, positive, section,
                    solve, table_lines, worst)
-from .network import Network, wiring
+from .network import STAMPED, Network, stamp, wiring
 
 STEPS = 5  # state steps over the window: lower edge, quarter, middle, three quarters, upper edge
 PLATEAU_DENSITY = 1e-8  # A/um, where the weak-inversion gm/ID is read
@@ -197,12 +197,8 @@ class Model:
 
     def _full(self, table, group, device, vgs, vds, vsb=0.0):
         """Every small-signal quantity that a network stamp needs, for all of the device's units."""
-        count, l = self.units(group, device), self.groups[group].l
-        found = {quantity: count * table.lookup(quantity, l, vgs, vds, vsb) for quantity in ("gm", "gds", "gmb", "cgs", "cgd", "cdb", "cgg")}
-        found["cgb"] = max(found["cgg"] - found["cgs"] - found["cgd"], 0.0)
-        # The tables give no source junction; a unit's source is drawn as its drain is.
-        found["csb"] = found["cdb"]
-        return found
+        point = {quantity: table.lookup(quantity, self.groups[group].l, vgs, vds, vsb) for quantity in STAMPED}
+        return stamp(point, self.units(group, device))
 
     def network(self, voltages):
         """The small-signal network of the signal path at one state, with each unit's diffusion and the routed metal."""
