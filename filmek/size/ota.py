@@ -568,11 +568,10 @@ def mirrors(targets, tables):
                     except SizeError:
                         continue
                     score = max(one.delay_lower / targets.delay_lower, one.delay_upper / targets.delay_upper)
-                    ranked.append((score, ratio, inputs, p, n))
+                    ranked.append((score, len(ranked), choice))  # the count keeps ties in the candidates' order
     if not ranked:
         raise SizeError(f"no mirror candidate has an operating point at {point}")
-    return [Choice(ratio=ratio, inputs=inputs, lengths={group: 0 for group in GROUPS} | {"pmirror": p, "nmirror": n})
-            for _, ratio, inputs, p, n in sorted(ranked)]
+    return [choice for _, _, choice in sorted(ranked)]
 
 
 def describe(targets, sizes, choice, misses, predictions=None):
@@ -588,14 +587,13 @@ def describe(targets, sizes, choice, misses, predictions=None):
 def within_supply(targets, predictions, choice):
     """Whether the next k may still meet the supply: the upper edge's current grows as k squared at a given m. The
     whole supply is scaled, the bias lines with it, so the estimate errs towards refusing the next k."""
-    grown = (choice.window + 1 < len(targets.windows)
-             and max(one.supply for one in predictions) * float(targets.windows[choice.window + 1] / choice.k(targets)) ** 2)
-    return bool(grown) and grown <= targets.supply
+    growth = float(targets.windows[choice.window + 1] / choice.k(targets)) ** 2
+    return max(one.supply for one in predictions) * growth <= targets.supply
 
 
 def fit(targets, tables, mismatch, choice, attempts, log=None):
     """The design of one mirror choice: k, the added tail units, the replica scale and the bias lengths follow their
-    misses. Returns the result, or None where a miss has no remedy within the choice; a reported budget's miss is
+    misses. Returns the result, or the miss that no remedy within the choice meets; a reported budget's miss is
     carried, not remedied."""
     while True:
         sizes = groups(targets, tables, choice)
@@ -607,7 +605,8 @@ def fit(targets, tables, mismatch, choice, attempts, log=None):
             if not misses and chosen is not None and any(one.point == TYPICAL for one in predictions):
                 # the null's reach from the points so far, which hold the worst systematic offset of every
                 # design sized yet; it is judged again at every point below
-                misses = [miss for miss in judge_offset(targets, sizes, mismatch, predictions)[3:] if miss]
+                miss = judge_offset(targets, sizes, mismatch, predictions)[3]
+                misses = [miss] if miss else []
             if misses:
                 break
         spread = None
@@ -653,7 +652,7 @@ def fit(targets, tables, mismatch, choice, attempts, log=None):
             # The choices come least delay first, so no later one meets a delay that this one misses.
             raise SizeError(f"{miss}; no m or mirror length of less delay meets the other budgets")
         elif miss.budget in ("supply", "null_reach", "gm_ratio"):
-            return None  # another m or mirror length may meet it
+            return miss  # another m or mirror length may meet it
         else:
             raise SizeError(f"{miss}; no size meets it")
 
@@ -670,12 +669,12 @@ def size(targets, tables, mismatch, log=None):
             choice.lengths.update({group: carried.lengths[group] for group in BIAS_GROUPS})
         choice.extra = extras.get((choice.ratio, choice.window), 0)
         found = fit(targets, tables, mismatch, choice, attempts, log)
-        if found:
+        if isinstance(found, Result):
             return found
         carried = choice
         if choice.window == 0:
             extras[(choice.ratio, 0)] = choice.extra
-    raise SizeError(f"{attempts[-1].split(': ', 1)[1].split('; ')[0]}; no m or mirror length meets it")
+    raise SizeError(f"{found}; no m or mirror length meets it")
 
 
 # OUTPUT
