@@ -52,9 +52,11 @@ signoff: layout $(SIZED)
 	signoff run signoff/memcap.toml
 
 # COMMITTED VIEWS
-# The committed sizes, with the sizer's figures beside them; sign-off holds them equal to the ones that size builds.
+# The committed sizes, with the sizer's figures beside them, and the port bench's elements; sign-off holds them equal
+# to the ones that size builds.
 sizes: size
 	cp build/filmek/sizes.toml designs/memcap/sizes.toml
+	cp build/filmek/port.param designs/memcap/port.param
 
 # The committed netlists; sign-off holds them equal to the ones that netlist builds.
 cells: packages
@@ -69,8 +71,9 @@ cases: packages
 	$(FILMEK) luts --small --corners tt --temperatures 27 --out tests/cases/luts
 	rm -rf tests/cases/luts/run
 
-# The conveyor's model tests read the full tables, so they are built first.
-test: test-packages $(TABLES)
+# The conveyor's model tests read the full tables, and the port bench's tests extract the layouts, so both are built
+# first.
+test: test-packages $(TABLES) layout
 	$(PYTHON) -m pytest -q tests
 
 clean:

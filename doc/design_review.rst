@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for the emulator and for FILMEK went through a design review before any design work started. The reviewers had the requirements and the plan and nothing else. A fault was reported only where a worked case showed it, and each fault below comes with that case. The plan was then changed to answer every finding. No requirement was eased to do so.
+The plan for the emulator and for FILMEK went through a design review before any design work started, and again after each of its three revisions. The reviewers had the requirements and the plan and nothing else. A fault was reported only where a worked case showed it, and each fault below comes with that case. The plan was then changed to answer every finding. No requirement was eased to do so.
 
 Where a finding is covered by a part that is not built yet, the table names the part that will bring its test. Those parts stand in signoff/pending until they land.
 
@@ -179,7 +179,7 @@ The OTA, sized from the tables, measured a state gain S of 12.8, 17.1 and 21.9 /
    * - R3.1
      - Once the state has moved, v_AB at zero charge is v_os (C_M - C_M0)/C_port. In the loop bench C_M is 23% below C_M0 at the zero crossings, so each mV of OTA offset adds 0.22% of pinch, and the 6 to 8 mV of 40 samples take 1.3 to 1.8% of the 2% row. Across the window the same term at x is 0.23 v_os, not 0.1 v_os.
      - high
-     - The OTA input null during RST stays, with a reach of 12.1 mV. The pinch budget carries the offset term at 0.3%, so v_os after the null must be at most 1.4 mV over 40 samples, and the dead band takes the OTA term at 0.23 v_os.
+     - The OTA input null during RST stays, with a reach of 12.1 mV. The pinch budget carries the offset term at 0.3%, so v_os after the null must be at most 1.4 mV over 40 samples, and the dead band takes the OTA term at 0.23 v_os. Revision 4 found the term three times larger and tightened the null to 0.2 mV (R4.2 below).
      - pinch_pct and pinch_mc_pct (loop bench), the own row ota_null_mc_mv, and a sizer test of the offset term against a hand calculation.
      - Open. The OTA input null, the top cell and the loop bench are not built yet.
    * - R3.2
@@ -191,7 +191,7 @@ The OTA, sized from the tables, measured a state gain S of 12.8, 17.1 and 21.9 /
    * - R3.3
      - In weak inversion the same current gives 1.71 times the g_m at -40 C that it gives at 125 C. With C_M of 15 pF at the upper edge at 125 C, C_M is 25.6 pF at -40 C, where 7 pF of C_P leaves 25 degrees of phase margin. Setting C_P there (9.8 pF) leaves a lobe of 4.0 to 4.5% and a change of 19.4% from the middle of the window at 125 C.
      - high
-     - The window holds the g_m ratio, not g_m. The pole model and the lobe and change budgets carry C_M(T). C_P is set at the upper edge at -40 C. RST presets the state at the edge from which the mode moves it, so the change uses the whole window (about 41% at 125 C). The loop bench signs its drive so that the state moves inward with either side driven.
+     - The window holds the g_m ratio, not g_m. The pole model and the lobe and change budgets carry C_M(T). C_P is set at the upper edge at -40 C. RST presets the state at the edge from which the mode moves it, so the change uses the whole window (about 41% at 125 C). The loop bench signs its drive so that the state moves inward with either side driven. Revision 4 sets C_P from the trade of pinch against change instead (R4.3 below).
      - cm_change_pct and lobe_pct at 125 C, port_ring_pct at -40 C, pinch_b_pct and lobe_b_pct.
      - Open. The OTA's S is measured (OTA study). The state path, C_P and the benches are not built yet.
    * - R3.4
@@ -208,3 +208,45 @@ The OTA, sized from the tables, measured a state gain S of 12.8, 17.1 and 21.9 /
      - Met. mirror_b removes one of the four MPW fingers, which moves α_p by 25%. mirror_m removes one of the two fingers of MPA, the input of the straight PMOS mirror, so G rises by half and the gm error reads 33%.
 
 The reviewer could not show that the CI time budget fails. It noted that the pulse bench fits only with a step limit near 20 ns through its holds and gap, and the plan now says so.
+
+Revision 4
+----------
+
+A second simulation of the port admittance, on the extracted OTA and conveyor, showed that with wp on A the element is a negative capacitance (C_M of -42 pF at tt). It also showed that the sizer's pole model left out the wn copy, which understated the pinch driven at A by 2 to 2.4 points, that the model counted only the first crossing of unit gain, which made its phase margin 4.5 to 27.6 degrees optimistic at -40 C, and that no C_P from 10 to 80 pF met the pinch and the change together at ss, 3.0 V, 125 C. The plan was revised with the port wiring, a lead on each copy, C_P from the trade of pinch against change, and the port bench. One reviewer then read the revised plan, and its five findings follow. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - Each pulse steps x by V_P at the preset edge, but as C_M falls the same charge steps it by only about 0.4 V_P at the far edge (C_P of 42.8 pF, 125 C). At V_P of 15 mV that is 6 mV against a 5 mV dead band (V_D), so the state stalls, and the bench's own ten pulses change the port by 18.8 to 23.7% where the full-window budget gave 29.8%.
+     - high
+     - The change budget follows the pulse bench's own train through its holds, rests, dead band and gating, at 125 C with the least g_m0 and R_el. V_P is 25 to 30 mV, so the far-edge step stays at least twice V_D and inside V_L. g_m0 is stated for the chosen C_P.
+     - cm_change_pct at 125 C (pulse bench), and a sizer test in which a train whose far-edge step is under V_D fails the change budget. Both come with the window law, the pulse-train model and the emulator top cell, which are not built yet. Until then the sizer budgets the change over the full window, (1 - 1/ratio) C_M/C_port at 125 C, and prints it with the committed sizes.
+   * - R4.2
+     - At a zero crossing (C_M0 - C_M)/C_port is about 1.8 times the lobe and the port peak is about 11 mV (tt, 3.3 V, 27 C), so a lobe of 8% and 0.7 mV of v_os add 0.9% of pinch, not 0.3%, and 1.6% at -40 C. With the pole model's 1.5% that puts pinch_mc_pct near 2.4%, and the servo's residue had no line.
+     - high
+     - The sizer computes the term at each temperature as 1.8 lobe(T) v_os C_M0/(V_L α_p C1). The null must leave at most 0.2 mV over 40 samples and 0.13 mV of systematic residue, for example through a trim pair at about 1/16 of the main pair's g_m, which keeps the 12.1 mV reach. The servo's residue has a 0.1% line, so the pinch splits into 1.5 + 0.3 + 0.1 = 1.9%.
+     - pinch_mc_pct (loop bench), when the emulator top cell is built. The null's own rows ota_null_mv and ota_null_mc_mv, and a sizer test of the term against a hand calculation, when the offset servo and the OTA input null are built.
+   * - R4.3
+     - Each lead is a lead-lag pair whose pole (4 to 7 MHz) leaves a gain shelf of up to 1.25 at the unit-gain crossing near 15 to 20 MHz. A loop model fitted to the second simulation gave 32 degrees on B and 6 on A at 42.8 pF with both leads in, and the 65 pF that 45 degrees on A needs leaves C_M/C_port at 0.32 at 125 C and a change of 15.5 to 22% over ten pulses.
+     - high
+     - The lead's pole, its shelf and its lift are in the sizer's pole model, and C_P comes from the trade of the pinch, change and phase budgets, never below 45 degrees on both copies with the leads in. The wn turn's delay is cut at its source (MND and MNN at twice the current, area held). The window's currents become a mix of IBIAS and a PTAT current chosen by the sizer, which narrows the 1.76 spread of the pair's g_m over corners and temperature that leaves C_M/C_port small at 125 C (the architecture, Loop lag and port loop stability).
+     - port_ac_margin_a_deg, port_ac_margin_b_deg, port_ac_gain_a_db and port_ac_gain_b_db (port bench, at 45 points and both edges), the sizer's C_P from the three budgets, and a test of the pole model against the port bench at one point, all built now. The leads enter the model with the conveyor's leads work. port_ring_pct (step bench) and cm_change_pct at the chosen C_P, when the emulator top cell is built.
+   * - R4.4
+     - One C_P gives about 1.4 times the C_M/C_port at -40 C that it gives at 125 C. A 25% change at 125 C with C_M of 30 pF allows at most 56.7 pF of C_A + C_P, so C_M/C_port is 0.48 at -40 C and the 1.5% pinch needs a lag of at most 4.9 ns there, while the copy (2 ns), the OTA (2.6 ns) and R_el C_z (0.5 ns) already take 5.1 ns.
+     - medium
+     - The lag of the whole path at the upper edge (copy, OTA and R_el C_z) has its own line, taken at each point's own C_M/C_port and measured as the port bench's pinch for each driven side. The copy rows allow 2 ns of lag and 6 ns of lead, because the leads may also take the OTA's lag, which the tracking bench cannot see.
+     - port_ac_pinch_a_pct and port_ac_pinch_b_pct at 45 points with the state at the upper edge (port bench), built now. conveyor_wp_lag_ns and conveyor_wn_lag_ns (tracking bench), when the leads are built.
+   * - R4.5
+     - A lead of τ_L on a copy with a 1:n replica lifts its gain at 1 MHz by about (2π f τ_L)² (2n + 1)/2, 1.0% for wp at ss, 125 C. A wn lead that cancels 9.2 to 17.9 ns needs τ_L of 12 to 16.5 ns, a lift of 2.5 to 4.2%, which takes alpha_n_max from 1.0103 to 1.045 to 1.053 and alpha_n_mc_max to about 1.051.
+     - medium
+     - The lift is in the sizer's α_p and α_n budgets, computed from the network with the lead's pole, and n is chosen against the lift and the shelf together. Cutting the turn's delay (R4.3) keeps the wn lead no larger than the wp lead.
+     - alpha_n_max, alpha_n_mc_max and alpha_p_max (tracking bench), met today at 45 points and over 40 samples, which must hold once the leads are in. A sizer test of the lift against the network's response at one point, when the leads are built.
+
+The reviewer could not show that the supply sum or the CI time table fails.

@@ -8,7 +8,7 @@ import pytest
 
 from filmek import design, luts, passives, tile
 from filmek.size import conveyor
-from filmek.size.core import TYPICAL, Miss, Point, SizeError
+from filmek.size.core import TYPICAL, Miss, Point, SizeError, extremes
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGETS = ROOT / "tests/cases/targets.toml"
@@ -223,6 +223,15 @@ def test_hard_points_take_the_outer_supplies_and_temperatures_in_any_order(targe
     planned = dataclasses.replace(targets, supplies=supplies, temperatures=temperatures)
     assert conveyor.hard_points(planned) == [Point("ss", 3.0, 125.0), Point("ff", 3.0, 125.0), Point("ss", 3.6, -40.0),
                                              Point("ff", 3.6, -40.0)]
+
+
+@pytest.mark.parametrize("supplies, temperatures", [((3.0, 3.3, 3.6), (-40.0, 27.0, 125.0)), ((3.6, 3.3, 3.0), (125.0, 27.0, -40.0)),
+                                                    ((3.3, 3.6, 3.0), (27.0, -40.0, 125.0))])
+def test_extremes_take_the_least_and_greatest_supply_and_temperature_in_any_order(targets, supplies, temperatures):
+    planned = dataclasses.replace(targets, corners=("ss", "ff"), supplies=supplies, temperatures=temperatures)
+    found = extremes(planned)
+    assert sorted((point.corner, point.vdd, point.temperature) for point in found) == sorted(
+        (corner, vdd, temperature) for corner in ("ss", "ff") for vdd in (3.0, 3.6) for temperature in (-40.0, 125.0))
 
 
 def figured(point, rx, lag, peak, supply, offset):

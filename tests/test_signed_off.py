@@ -1,7 +1,7 @@
 """The sizer's predictions of the conveyor and the OTA against the sign-off run of the committed sizes.
 
 A run is recorded in doc/runs/signoff-COMMIT.csv, whose first line names the sizes of each cell (the notes of
-sizes.toml), as "; conveyor sizes: NOTE; ota sizes: NOTE". The sign-off figures are of the extracted cells at the 45
+sizes.toml) and the port bench's elements, as "; conveyor sizes: NOTE; ota sizes: NOTE; port sizes: PARAMETERS". The sign-off figures are of the extracted cells at the 45
 points and over 40 samples at tt.
 """
 import csv
@@ -13,6 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/memcap/sizes.toml"
+ELEMENTS = ROOT / "designs/memcap/port.param"
 RUNS = ROOT / "doc/runs"
 
 
@@ -41,7 +42,8 @@ def recorded(folder, notes):
 @pytest.fixture(scope="module")
 def run():
     sizes = tomllib.loads(SIZES.read_text())
-    return recorded(RUNS, {cell: sizes[cell]["note"] for cell in ("conveyor", "ota")})
+    elements = ELEMENTS.read_text().split(".param", 1)[1].strip()
+    return recorded(RUNS, {cell: sizes[cell]["note"] for cell in ("conveyor", "ota")} | {"port": elements})
 
 
 @pytest.fixture(scope="module")

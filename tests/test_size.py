@@ -705,8 +705,9 @@ def conveyor_result(stage):
 
 
 def loop_result():
-    path = loop.Path(4e-12, 5e-9, (0.0, 0.0, 0.0), lambda frequency: (1.0, 1.0))
-    return loop.Result(0.5e-12, [loop.Edge(TT, edge, path, 60.0, 0.01) for edge in ("lower", "upper")], [])
+    path = loop.Path(4e-12, 5e-9, lambda frequency: 1.0, lambda frequency: (1.0, 1.0))
+    edges = [loop.Edge(TT, edge, side, path, 60.0, 12.0, 0.01) for edge in ("lower", "upper") for side in ("a", "b")]
+    return loop.Result(0.5e-12, 0.4e-12, edges, [loop.Change(TT, 0.3, 0.6)], [], {27.0: (0.6, 0.6)})
 
 
 def design_of(targets, ota_result):
@@ -783,10 +784,12 @@ def test_sizes_text_carries_the_conveyor(tmp_path, targets, result):
 def test_write_puts_the_sizes_and_the_ota_steps_in_the_folder(tmp_path, targets, result):
     planned = whole(targets)
     chosen = design_of(planned, result)
-    sizes, predicted = size.write(planned, chosen, tmp_path / "out", "tests/cases/targets.toml")
-    assert (sizes, predicted) == (tmp_path / "out/sizes.toml", tmp_path / "out/predicted.csv")
+    sizes, predicted, elements = size.write(planned, chosen, tmp_path / "out", "tests/cases/targets.toml")
+    assert (sizes, predicted, elements) == (tmp_path / "out/sizes.toml", tmp_path / "out/predicted.csv", tmp_path / "out/port.param")
     assert sizes.read_text() == size.sizes_text(planned, chosen, "tests/cases/targets.toml")
     assert predicted.read_text() == ota.predicted_text(result.predictions)
+    assert elements.read_text() == ("* Written by filmek size from tests/cases/targets.toml; do not edit, run make sizes.\n"
+                                    ".param r_el=5000 c1=1e-11 c_p=5e-13\n")
 
 
 def test_size_runs_each_stage_and_joins_them_in_the_port_loop(monkeypatch, targets):
@@ -794,7 +797,7 @@ def test_size_runs_each_stage_and_joins_them_in_the_port_loop(monkeypatch, targe
     planned = whole(targets)
     steps = [SimpleNamespace(gm=gm, output=0.0, response=loop.mirrors((0.0, 0.0, 0.0))) for gm in (5e-6, 10e-6, 10e-6, 10e-6, 20e-6)]
     ota_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, steps=steps)])
-    conveyor_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, follower=lambda frequency: (1.0, 1.0, 0.95e-12))])
+    conveyor_stage = SimpleNamespace(predictions=[SimpleNamespace(point=TT, copies=lambda frequency: (1.0, 1.0, 1.0, 0.95e-12))])
 
     def ota_size(stage, tables, fitted, log):
         assert (stage, tables, fitted) == (planned.ota, "tables", "mismatch")
@@ -815,7 +818,8 @@ def test_size_runs_each_stage_and_joins_them_in_the_port_loop(monkeypatch, targe
     assert upper.path.c_m == pytest.approx(20e-6 * planned.loop.r_el * planned.conveyor.c1, rel=1e-12, abs=0)
     assert upper.path.r_el_c_z == pytest.approx(planned.loop.r_el * (0.95e-12 + planned.loop.c_z_wire), rel=1e-12, abs=0)
     assert lines[:2] == ["ota: ota line", "conveyor: conveyor line"]
-    assert lines[2].startswith("loop: C_P of 0.00 pF; budget pinch: group loop: ") and len(lines) == 3
+    assert lines[2].startswith("loop: C_P of ") and lines[2].endswith(", at least 0.00 pF for the phase margin; all budgets met")
+    assert len(lines) == 3
 
 
 # TARGETS FILE

@@ -391,11 +391,16 @@ class Prediction:
     bias: Bias
     response: Response
     network: Network = None
+    solved: dict = dataclasses.field(default_factory=dict, repr=False, compare=False)  # frequency: copies
 
-    def follower(self, frequency):
-        """v_x/v_z and i_wp/i_x at one frequency, and the capacitance that z presents to the OTA."""
-        x, ix, delivered = drive(self.network, self.c1, frequency)
-        return x, delivered["wp"] / ix, (-delivered["z"]).imag / (2 * math.pi * frequency)
+    def copies(self, frequency):
+        """v_x/v_z, the wp copy i_wp/i_x, the wn copy, which sinks i_x, as i_wn/(-i_x), and the capacitance that z
+        presents to the OTA, at one frequency."""
+        if frequency not in self.solved:
+            x, ix, delivered = drive(self.network, self.c1, frequency)
+            self.solved[frequency] = (x, delivered["wp"] / ix, -delivered["wn"] / ix,
+                                      (-delivered["z"]).imag / (2 * math.pi * frequency))
+        return self.solved[frequency]
 
     @property
     def c1(self):

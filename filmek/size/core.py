@@ -22,6 +22,13 @@ def positive(table, key, where):
     return float(value)
 
 
+def number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+        raise SizeError(f"{where}: {key} must be a number, not {value!r}")
+    return float(value)
+
+
 def choice(table, key, where, allowed):
     value = table.get(key)
     if value not in allowed:

@@ -70,5 +70,8 @@ r_el_kohm = 5.0
 c_a_pf = 0.5
 c_z_wire_ff = 50.0
 phase_margin_deg = 45.0
+margin_error_deg = 0.0
+gain_margin_db = 6.0
 pinch_pct = 1.5
+change_pct = 25.0
 pinch_plan = "report"

@@ -1,0 +1,161 @@
+"""The sizer's pole model of the committed sizes against the port bench on the extracted cells.
+
+The recorded sign-off run is the one whose first line names the committed sizes of both cells and the port bench's
+elements ("; port sizes: " and the .param line of designs/memcap/port.param). The margin error is held against a
+fresh run of the port bench under signoff sim, at the point and C_P of the committed measurement.
+"""
+import csv
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from filmek import design, luts, passives
+from filmek.kit import Kit
+from filmek.size import conveyor, load_targets, loop, ota
+from filmek.size.core import Point
+
+from test_signed_off import named
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "designs/memcap/sizes.toml"
+TARGETS = ROOT / "designs/memcap/targets.toml"
+ELEMENTS = ROOT / "designs/memcap/port.param"
+RUNS = ROOT / "doc/runs"
+LUTS = ROOT / "build/luts"
+SIM = ROOT / "build/signoff/memcap.sim.port/spec/port"
+PINCH_POINT = Point("ss", 3.6, 125.0)  # the model's worst pinch on both sides
+PINCH_TOLERANCE = 0.3  # percentage points
+CM_TOLERANCE = 0.05
+MARGIN_TOLERANCE = 2.0  # degrees
+
+
+def elements():
+    return ELEMENTS.read_text().split(".param", 1)[1].strip()
+
+
+def point_of(where):
+    words = where.split()
+    fields = dict(word.split("=", 1) for word in words[1:])
+    return Point(words[0], float(fields["vdd"]), float(fields["temp"]))
+
+
+def recorded_points(folder, notes):
+    """The port rows of the one recorded run whose first line names notes, by row and point."""
+    found = [path for path in sorted(folder.glob("signoff-*.csv"))
+             if all(named(path.read_text().partition("\n")[0]).get(cell) == note for cell, note in notes.items())]
+    if len(found) != 1:
+        raise LookupError(f"{len(found)} recorded sign-off runs name the sizes {notes}; record one run of them")
+    values = {}
+    for row in csv.DictReader(line for line in found[0].read_text().splitlines() if not line.startswith("#")):
+        if row["row"].startswith("port_ac_"):
+            values.setdefault(row["row"], {})[point_of(row["where"])] = float(row["value"])
+    return values
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return tomllib.loads(SIZES.read_text())
+
+
+@pytest.fixture(scope="module")
+def run(committed):
+    notes = {cell: committed[cell]["note"] for cell in ("conveyor", "ota")} | {"port": elements()}
+    return recorded_points(RUNS, notes)
+
+
+@pytest.fixture(scope="module")
+def model():
+    """The port loop's paths of the committed sizes, by point, at the points that the tests read."""
+    targets = load_targets(TARGETS)
+    kit = Kit()
+    tables = luts.Tables(LUTS, kit)
+    resistors = passives.Resistors(LUTS / passives.FILE)
+    predicted = tomllib.loads(SIZES.read_text())["loop"]["predicted"]
+    chosen = {PINCH_POINT, Point("ss", 3.6, -40.0)}
+    for key in ("c_m_lower_at", "c_m_upper_at"):
+        chosen |= {point_of_text(text) for text in predicted[key]}
+    chosen = sorted(chosen, key=str)
+    otas = ota.predict(design.load(SIZES, "ota"), tables, targets.ota, chosen)
+    conveyors = {one.point: one for one in conveyor.predict(design.load(SIZES, "conveyor"), tables, resistors, targets.conveyor, chosen, kit)}
+    return targets, {one.point: loop.paths(one, conveyors[one.point], targets.loop, targets.conveyor.c1) for one in otas}
+
+
+def point_of_text(text):
+    corner, vdd, temperature = re.fullmatch(r"(\w+), ([-0-9.]+) V, ([-0-9.]+) C", text).groups()
+    return Point(corner, float(vdd), float(temperature))
+
+
+def c_p():
+    return float(re.search(r"c_p=(\S+)", elements()).group(1))
+
+
+# PINCH THROUGH EACH COPY
+def test_pinch_of_each_side_against_the_port_bench(model, run):
+    """Within 0.3 points on each side, and the other side's copy misses by more, so a wrong copy fails."""
+    targets, paths = model
+    fixed = targets.loop.c_a + c_p()
+    for side, other in (("a", "b"), ("b", "a")):
+        measured = run[f"port_ac_pinch_{side}_pct"][PINCH_POINT]
+        assert 100 * loop.pinch(paths[PINCH_POINT][side, "upper"], fixed) == pytest.approx(measured, abs=PINCH_TOLERANCE), side
+        assert abs(100 * loop.pinch(paths[PINCH_POINT][other, "upper"], fixed) - measured) > PINCH_TOLERANCE, side
+
+
+# C_M AT BOTH ENDS
+@pytest.mark.parametrize("edge", ["lower", "upper"])
+def test_c_m_ends_against_the_port_bench(committed, run, edge):
+    predicted = committed["loop"]["predicted"]
+    for value, where in zip(predicted[f"c_m_pf_{edge}"], predicted[f"c_m_{edge}_at"]):
+        assert value == pytest.approx(run[f"port_ac_cm_a_{edge}_pf"][point_of_text(where)], rel=CM_TOLERANCE), where
+
+
+def test_c_m_ends_are_the_least_and_greatest_of_the_bench(committed, run):
+    """The written ends sit where the bench also finds its least and greatest C_M, within the tolerance."""
+    predicted = committed["loop"]["predicted"]
+    for edge in ("lower", "upper"):
+        measured = run[f"port_ac_cm_a_{edge}_pf"]
+        assert len(measured) == 45
+        low, high = predicted[f"c_m_pf_{edge}"]
+        assert low == pytest.approx(min(measured.values()), rel=CM_TOLERANCE)
+        assert high == pytest.approx(max(measured.values()), rel=CM_TOLERANCE)
+
+
+# MARGIN ERROR
+def measurement():
+    """The one committed margin measurement whose error the targets carry."""
+    error = load_targets(TARGETS).loop.margin_error
+    found = []
+    for path in sorted(RUNS.glob("port_margin-*.csv")):
+        rows = list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+        found += [row for row in rows if float(row["error_deg"]) == error]
+    if len(found) != 1:
+        raise LookupError(f"{len(found)} committed margin measurements carry the targets' error of {error:g} degrees")
+    return found[0]
+
+
+def fresh_margin(point, side, edge, c_p_pf):
+    arguments = ["signoff", "sim", "signoff/memcap.toml", "port", "--corner", point.corner, "--at", f"vdd={point.vdd:g}",
+                 "--at", f"temp={point.temperature:g}", "--at", f"c_p={1e-12 * c_p_pf:.6g}"]
+    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    logs = sorted(SIM.glob("*/post.log"))
+    assert len(logs) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text()))
+    return float(figures[f"margin_{side}_{edge}_deg"])
+
+
+def test_margin_error_against_a_fresh_port_bench_run(model):
+    row = measurement()
+    point = Point(row["corner"], float(row["vdd"]), float(row["temp"]))
+    targets, paths = model
+    modelled = loop.phase_margin(paths[point][row["side"], row["edge"]], targets.loop.c_a + 1e-12 * float(row["c_p_pf"]))
+    assert modelled == pytest.approx(float(row["model_deg"]), abs=0.05)
+    measured = fresh_margin(point, row["side"], row["edge"], float(row["c_p_pf"]))
+    assert modelled - measured == pytest.approx(float(row["error_deg"]), abs=MARGIN_TOLERANCE)
+
+
+def test_the_targets_error_raises_the_margin_target():
+    targets = load_targets(TARGETS).loop
+    assert targets.margin_error == float(measurement()["error_deg"])
+    assert targets.margin_target == targets.phase_margin + max(targets.margin_error, 0.0)
