@@ -11,7 +11,7 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 | `make luts` | builds the lookup tables and the mismatch fit into build/luts afresh |
 | `make cases` | rewrites the small table of the unit tests in tests/cases/luts |
 | `make size` | sizes the OTA and the conveyor from the tables and the targets into build/filmek (sizes.toml and predicted.csv) |
-| `make sizes` | runs `make size` and copies its sizes.toml over designs/memcap/sizes.toml; sign-off holds the two equal |
+| `make sizes` | runs `make size` and copies its sizes.toml and port.param over the ones in designs/memcap; sign-off holds them equal |
 | `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
 `make` and `make test` are the whole set-up on a fresh clone beside the machine's tools (ngspice, Magic, Netgen, KLayout, signoff, GNU make and patch). Each installs numpy and scipy from PyPI where python3 lacks them, and `make test` installs pytest too. CI runs just these two after its installs. On a fresh clone of bebea65 on two cores the whole of .ci/run took 10 min 45 s: the installs 3 s, the tables 1 min 23 s, the mismatch fit 25 s, the 919 unit tests 1 min 19 s, netlists and tiling 2 s, the sizer 4 min 32 s (the OTA's ranking of its mirror choices 40 s and its search 2 min 51 s) and sign-off 3 min 1 s (from the times of its log lines). The run of 2f01e61, before the OTA's delay search, took 7 min 58 s with the sizer at 1 min 56 s.
@@ -26,11 +26,11 @@ A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by
 
 ## Sizer
 
-`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, and solves G at 1 MHz on the small-signal network of the signal path, with the tiler's metal and each unit's diffusion, for its delay at both edges of the window. It ranks every m, length of the signal mirrors and count of mirror input units by that delay, and takes the first that meets the binding budgets: the G ratio over the window, the output capacity, the supply current at the upper edge, the G ratio over mismatch, the copy error of the bias groups, and the reach of the input null, which the systematic offset and 4 sigma(v_os) must stay within. Within each, a miss's remedy is applied in turn: a longer bias group, more tail units, the next k or larger replicas. The delay budgets are written beside the sizes when missed (targets.toml, `reported`). A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures. The conveyor stage (filmek/size/conveyor.py) finds the conveyor's operating point from the tables, builds its small-signal network with the tiler's wiring on every net, and solves it for r_x, the lag of x behind z, the peak of the follower's gain, the copies' errors and delay, and sigma(alpha_p) from the mismatch fit. It takes the candidate of least lag that meets the binding budgets, and writes the budgets that it is allowed only to report (targets.toml, `reported`) beside the sizes when they are missed. The pole model of the port loop (filmek/size/loop.py) joins the two stages: it gives C_P for 45 degrees with the state at the upper edge and the pinch at both edges at every point.
+`make size` reads designs/memcap/targets.toml, the budgets of the OTA stage, and sizes the OTA from the tables: the input pair, the tail whose gate is the state VB, the PMOS mirrors of ratio m, the NMOS mirror, and the tail replicas that set the window edges I_mid/k and k I_mid. It predicts each candidate's operating point and transconductance G at every one of the 45 points and five state steps, and solves G at 1 MHz on the small-signal network of the signal path, with the tiler's metal and each unit's diffusion, for its delay at both edges of the window. It ranks every m, length of the signal mirrors and count of mirror input units by that delay, and takes the first that meets the binding budgets: the G ratio over the window, the output capacity, the supply current at the upper edge, the G ratio over mismatch, the copy error of the bias groups, and the reach of the input null, which the systematic offset and 4 sigma(v_os) must stay within. Within each, a miss's remedy is applied in turn: a longer bias group, more tail units, the next k or larger replicas. The delay budgets are written beside the sizes when missed (targets.toml, `reported`). A budget that no candidate meets stops it with an error that names the budget, the group and the worst point. The predicted figures are written beside the sizes in sizes.toml. The tuning testbench holds ngspice's G of the extracted cell against predicted.csv. The OTA datasheet and the OTA study give the figures. The conveyor stage (filmek/size/conveyor.py) finds the conveyor's operating point from the tables, builds its small-signal network with the tiler's wiring on every net, and solves it for r_x, the lag of x behind z, the peak of the follower's gain, the copies' errors and delay, and sigma(alpha_p) from the mismatch fit. It takes the candidate of least lag that meets the binding budgets, and writes the budgets that it is allowed only to report (targets.toml, `reported`) beside the sizes when they are missed. The pole model of the port loop (filmek/size/loop.py) joins the two stages. It drives the port at A through the wn copy and at B through the wp copy, at both edges of the window and all 45 points, and counts every crossing of unit loop gain and of -180 degrees from 10 kHz to 10 GHz. It finds the least C_P that gives the phase margin on both sides, with the target raised by the model's measured error against the port bench (targets.toml, `margin_error_deg`), and then takes the C_P above it with the largest least margin of the pinch and change budgets. Where no C_P meets them all, sizes.toml says which budgets collide and where. The port bench's R_el, C1 and C_P are written to designs/memcap/port.param.
 
 ## Status
 
-The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The port bench joins them as in the emulator, with R_el, C1 and C_P as bench elements until their cells are built. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 
@@ -53,8 +53,9 @@ The SKY130 kit is read from `$PDK_ROOT/$PDK` (/opt/pdk/sky130A by default).
 | filmek/ | the tool, run as `python3 -m filmek` |
 | designs/memcap/targets.toml | the budgets and candidates of the OTA and the conveyor, and the port loop's targets |
 | designs/memcap/sizes.toml | device sizes, written by `make sizes` |
+| designs/memcap/port.param | the port bench's R_el, C1 and C_P, written by `make sizes` |
 | cells/ | netlists written by `make cells` and committed |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches and their post scripts (tracking, tuning, powerup, port) |
 | signoff/ | memcap.toml, the locked memcap.limits.toml, pending, and crossings.toml for the corner crossings run outside CI |
 | tests/ | pytest, with cases/ (our own inputs, among them the small tables written by `make cases`) and faults/ (deliberate test bugs as patches); files taken from elsewhere will go in fixtures/, and there are none yet |
 | doc/ | datasheet.md (conveyor), ota.md (OTA datasheet), the device tables written by `make doc`, design_review.rst, studies/, and runs/ with the figures of each run that a document cites |
