@@ -3,6 +3,7 @@
     python3 doc/studies/port_loop.py compare VALUES.csv   # model and bench at every point, doc/runs/port_loop-COMMIT.csv
     python3 doc/studies/port_loop.py trade                # the model's budgets against C_P, doc/runs/port_trade-COMMIT.csv
     python3 doc/studies/port_loop.py margin [--cp PF]     # the model's margin error at one point, doc/runs/port_margin-COMMIT.csv
+    python3 doc/studies/port_loop.py sweep PF [PF ...]    # model and bench at that point against C_P, doc/runs/port_sweep-COMMIT.csv
 
 VALUES.csv is a sign-off run's spec values (build/signoff/memcap/spec/values.csv) or a recorded run in doc/runs.
 """
@@ -148,6 +149,25 @@ def margin(c_p):
                  "extracted cells) at one point with the given C_P")
 
 
+def sweep(values):
+    """Model and bench at the margin's point on both sides with the state at the upper edge, for each C_P."""
+    targets, model = predicted([MARGIN_POINT])
+    rows = []
+    for c_p in values:
+        fixed = targets.loop.c_a + 1e-12 * c_p
+        figures = bench_at(MARGIN_POINT, 1e-12 * c_p)
+        row = {"c_p_pf": c_p}
+        for side in loop.SIDES:
+            path = model[MARGIN_POINT][side, MARGIN_EDGE]
+            margin_of, gain_of = loop.stability(path.c_m * path.sampled / fixed)
+            row |= {f"pinch_{side}_model": f"{100 * loop.pinch(path, fixed):.3f}", f"pinch_{side}_bench": f"{figures[f'pinch_{side}_pct']:.3f}",
+                    f"margin_{side}_model": f"{margin_of:.2f}", f"margin_{side}_bench": f"{figures[f'margin_{side}_upper_deg']:.2f}",
+                    f"gain_{side}_model": f"{gain_of:.2f}", f"gain_{side}_bench": f"{figures[f'gain_{side}_upper_db']:.2f}"}
+        rows.append(row)
+    return write(f"port_sweep-{commit()}.csv", rows, f"# the model and the port bench (signoff sim, extracted cells) at "
+                 f"{MARGIN_POINT}, upper edge, both sides, against C_P")
+
+
 def write(name, rows, first):
     path = RUNS / name
     with path.open("w", newline="") as file:
@@ -164,6 +184,7 @@ def main():
     verbs = parser.add_subparsers(dest="verb", required=True)
     verbs.add_parser("compare").add_argument("values")
     verbs.add_parser("trade")
+    verbs.add_parser("sweep").add_argument("cp", type=float, nargs="+", help="pF")
     margins = verbs.add_parser("margin")
     margins.add_argument("--cp", type=float, default=None, help="pF; the sizer's least C_P for the phase margin by default")
     args = parser.parse_args()
@@ -171,6 +192,8 @@ def main():
         compare(args.values)
     elif args.verb == "trade":
         trade()
+    elif args.verb == "sweep":
+        sweep(args.cp)
     else:
         import tomllib
         least = tomllib.loads(SIZES.read_text())["loop"]["predicted"]["c_p_least_pf"]
