@@ -159,3 +159,14 @@ def test_the_targets_error_raises_the_margin_target():
     targets = load_targets(TARGETS).loop
     assert targets.margin_error == float(measurement()["error_deg"])
     assert targets.margin_target == targets.phase_margin + max(targets.margin_error, 0.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's margin error grows where |L| barely reaches one, and "
+                   "the least C_P it finds with the raised target, 52.29 pF, gives 43.1 degrees on side a at the bench "
+                   "(port-loop study)")
+def test_the_least_c_p_for_the_margin_gives_it_at_the_bench(committed):
+    """The sizer's least C_P for the phase margin, on the bench at the measured point, side a, upper edge."""
+    row = measurement()
+    point = Point(row["corner"], float(row["vdd"]), float(row["temp"]))
+    least = committed["loop"]["predicted"]["c_p_least_pf"]
+    assert fresh_margin(point, row["side"], row["edge"], least) >= load_targets(TARGETS).loop.phase_margin
