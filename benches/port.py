@@ -1,9 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from wrdata import Refused, environment, number, table
 
 SIDES = ("a", "b")  # a: A driven with B at VREF (side 0), b: B driven with A at VREF (side 1)
 EDGES = ("lower", "upper")
@@ -20,49 +21,11 @@ FAILED_GAIN = -100.0  # dB
 FAILED_PINCH = -100.0  # %, where a negative C_M leaves no pinch to sign
 
 
-class Refused(Exception):
-    pass
-
-
 class Failed(Exception):
     pass
 
 
-def number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise Refused(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise Refused(f"{what} is not finite: {text!r}")
-    return value
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise Refused(f"{name} is not set")
-    return value
-
-
 # THE DECK'S TABLES
-def table(path, header, what):
-    """The rows of a table that the deck writes with wrdata, each as (where, fields), under the header it names."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise Refused(f"the deck's {what} cannot be read: {error}") from None
-    if not lines or lines[0] != header:
-        raise Refused(f"{path}: header is not {' '.join(header)}")
-    found = []
-    for line, fields in enumerate(lines[1:], 2):
-        where = f"{path}, line {line}"
-        if len(fields) != len(header):
-            raise Refused(f"{where}: {len(fields)} fields, not {len(header)}")
-        found.append((where, fields))
-    return found
-
-
 def sweep_file(side, edge):
     return f"port_{side}_{edge}.txt"
 

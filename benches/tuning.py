@@ -1,9 +1,10 @@
 import cmath
 import csv
 import math
-import os
 import sys
 from pathlib import Path
+
+from wrdata import Refused, environment, number, table
 
 STEPS = range(5)
 STEPS_FILE = "tuning_steps.txt"
@@ -14,20 +15,6 @@ EDGES = {0: "lower", 1: "upper"}
 DELAY_FREQUENCY = 1e6  # Hz, of the deck's second AC point
 COLUMNS = ["corner", "vdd", "temp", "step", "vb_v", "itail_ua", "gm_us"]
 TOLERANCE = 1e-3  # V and C; the grid steps are tenths of a volt and tens of degrees
-
-
-class Refused(Exception):
-    pass
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise Refused(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise Refused(f"{what} is not finite: {text!r}")
-    return value
 
 
 def step_number(text, what):
@@ -41,31 +28,6 @@ def one_of_each(steps, where):
     missing = [step for step in STEPS if step not in steps]
     if missing:
         raise Refused(f"{where}: step {missing[0]} is missing")
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise Refused(f"{name} is not set")
-    return value
-
-
-# THE DECK'S TABLES
-def table(path, header, what):
-    """The rows of a table that the deck writes with wrdata, each as (where, fields), under the header it names."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise Refused(f"the deck's {what} cannot be read: {error}") from None
-    if not lines or lines[0] != header:
-        raise Refused(f"{path}: header is not {' '.join(header)}")
-    found = []
-    for line, fields in enumerate(lines[1:], 2):
-        where = f"{path}, line {line}"
-        if len(fields) != len(header):
-            raise Refused(f"{where}: {len(fields)} fields, not {len(header)}")
-        found.append((where, fields))
-    return found
 
 
 # SIMULATED STEPS

@@ -21,6 +21,8 @@ POST = ROOT / "benches/port.py"
 PORT_PARAMETERS = ROOT / "designs/memcap/port.param"
 IDEAL = [ROOT / "tests/cases/ideal_ota.spice", ROOT / "tests/cases/ideal_conveyor.spice"]
 
+# The post script reads its tables through benches/wrdata.py, which a script run finds beside itself.
+sys.path.insert(0, str(POST.parent))
 SPECIFICATION = importlib.util.spec_from_file_location("port", POST)
 port = importlib.util.module_from_spec(SPECIFICATION)
 SPECIFICATION.loader.exec_module(port)

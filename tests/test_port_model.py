@@ -17,7 +17,7 @@ from filmek.kit import Kit
 from filmek.size import conveyor, load_targets, loop, ota
 from filmek.size.core import Point
 
-from test_signed_off import named
+from test_signed_off import recorded_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/memcap/sizes.toml"
@@ -44,12 +44,8 @@ def point_of(where):
 
 def recorded_points(folder, notes):
     """The port rows of the one recorded run whose first line names notes, by row and point."""
-    found = [path for path in sorted(folder.glob("signoff-*.csv"))
-             if all(named(path.read_text().partition("\n")[0]).get(cell) == note for cell, note in notes.items())]
-    if len(found) != 1:
-        raise LookupError(f"{len(found)} recorded sign-off runs name the sizes {notes}; record one run of them")
     values = {}
-    for row in csv.DictReader(line for line in found[0].read_text().splitlines() if not line.startswith("#")):
+    for row in recorded_rows(folder, notes):
         if row["row"].startswith("port_ac_"):
             values.setdefault(row["row"], {})[point_of(row["where"])] = float(row["value"])
     return values

@@ -27,14 +27,19 @@ def named(first):
     return found
 
 
-def recorded(folder, notes):
-    """The values of each row of the one recorded run whose first line names the sizes of every cell in notes."""
+def recorded_rows(folder, notes):
+    """The rows of the one recorded run whose first line names the sizes of every cell in notes."""
     found = [path for path in sorted(folder.glob("signoff-*.csv"))
              if all(named(path.read_text().partition("\n")[0]).get(cell) == note for cell, note in notes.items())]
     if len(found) != 1:
         raise LookupError(f"{len(found)} recorded sign-off runs name the sizes {notes}; record one run of them")
+    return list(csv.DictReader(line for line in found[0].read_text().splitlines() if not line.startswith("#")))
+
+
+def recorded(folder, notes):
+    """The values of each row of that run."""
     values = {}
-    for row in csv.DictReader(line for line in found[0].read_text().splitlines() if not line.startswith("#")):
+    for row in recorded_rows(folder, notes):
         values.setdefault(row["row"], []).append(float(row["value"]))
     return values
 
