@@ -14,7 +14,7 @@ FILMEK sizes thick-oxide analog blocks on SKY130 from lookup tables of its own, 
 | `make sizes` | runs `make size` and copies its sizes.toml and port.param over the ones in designs/memcap; sign-off holds them equal |
 | `make cells doc` | rewrites the committed netlists and device tables after a change of sizes; sign-off holds them equal to the ones it builds |
 
-`make` and `make test` are the whole set-up on a fresh clone beside the machine's tools (ngspice, Magic, Netgen, KLayout, signoff, GNU make and patch). Each installs numpy and scipy from PyPI where python3 lacks them, and `make test` installs pytest too. CI runs just these two after its installs. On a fresh clone of bebea65 on two cores the whole of .ci/run took 10 min 45 s: the installs 3 s, the tables 1 min 23 s, the mismatch fit 25 s, the 919 unit tests 1 min 19 s, netlists and tiling 2 s, the sizer 4 min 32 s (the OTA's ranking of its mirror choices 40 s and its search 2 min 51 s) and sign-off 3 min 1 s (from the times of its log lines). The run of 2f01e61, before the OTA's delay search, took 7 min 58 s with the sizer at 1 min 56 s.
+`make` and `make test` are the whole set-up on a fresh clone beside the machine's tools (ngspice, Magic, Netgen, KLayout, signoff, GNU make and patch). Each installs numpy and scipy from PyPI where python3 lacks them, and `make test` installs pytest too. CI runs just these two after its installs. On a fresh clone of 606846a, pinned to two cores, the whole of .ci/run took 19 min 25 s: 1007 unit tests in 3 min 11 s, sign-off's spec rows in 3 min 38 s (the port bench among them) and its faults in 1 min 15 s, by its log lines, with the sizer most of the rest. On the same machine the sizer of 2d689d5, before the port loop's changes, took 10 min 35 s with other runs beside it, so the rise against the run of bebea65 below, made on another machine, is mostly the machine's. On a fresh clone of bebea65 on two cores the whole of .ci/run took 10 min 45 s: the installs 3 s, the tables 1 min 23 s, the mismatch fit 25 s, the 919 unit tests 1 min 19 s, netlists and tiling 2 s, the sizer 4 min 32 s (the OTA's ranking of its mirror choices 40 s and its search 2 min 51 s) and sign-off 3 min 1 s (from the times of its log lines). The run of 2f01e61, before the OTA's delay search, took 7 min 58 s with the sizer at 1 min 56 s.
 
 Sign-off is `signoff run signoff/memcap.toml`. Only a run whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and that is not a sign-off.
 
@@ -30,7 +30,7 @@ A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by
 
 ## Status
 
-The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The port bench joins them as in the emulator, with R_el, C1 and C_P as bench elements until their cells are built. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The port bench joins them as in the emulator, with R_el, C1 and C_P as bench elements until their cells are built. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). With the sizer's C_P of 168.1 pF the port bench meets its phase and gain margin rows on both sides and its pinch row driven at B, and misses its pinch row driven at A, where the wn copy's lag sets it (1.87 to 2.30% against 1.5%). No C_P meets that pinch and the change budget together until the copies' leads are built (port-loop study). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 
