@@ -175,6 +175,13 @@ def test_c_p_past_the_greatest_fails(ratio, reached):
             loop.c_p_for(path, c_a, 45.0)
 
 
+def test_c_p_past_a_gain_that_stays_above_one_is_found():
+    """Without a pole the loop's gain is C_M/C_fixed at every frequency, so every C_fixed under C_M misses and the
+    least C_P leaves C_fixed at C_M, where the gain no longer exceeds one."""
+    c_p = loop.c_p_for(hand_path(), 0.5e-12, 45.0)
+    assert 0.5e-12 + c_p == pytest.approx(C_M, rel=1e-3, abs=0)
+
+
 def test_c_p_clears_a_second_crossing_that_a_larger_c_p_reaches():
     """A resonant shelf: a gain that falls under one and rises through it again near 20 MHz with more lag. C_P must
     clear the shelf, not stop at the first C_P whose first crossing has the margin."""

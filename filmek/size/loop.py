@@ -149,7 +149,11 @@ def c_p_for(path, c_a, margin):
     """The least C_P above which the port loop keeps the phase margin. Every crossing counts, so the margin need
     not grow with C_P; the scan finds the last C_P that misses, and the solve refines the step above it."""
     def short(c_p):
-        return phase_margin(path, c_a + c_p) - margin - MARGIN_SLACK / 2
+        # A C_P so small that the gain stays above one across the band misses, as one with too little margin does.
+        try:
+            return phase_margin(path, c_a + c_p) - margin - MARGIN_SLACK / 2
+        except SizeError:
+            return -math.inf
 
     if short(GREATEST_CP) < 0:
         raise SizeError(f"budget phase_margin: no C_P up to {1e12 * GREATEST_CP:g} pF gives {margin:g} degrees")
