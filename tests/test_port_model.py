@@ -5,41 +5,32 @@ elements ("; port sizes: " and the .param line of designs/memcap/port.param). Th
 fresh run of the port bench under signoff sim, at the point and C_P of the committed measurement.
 """
 import csv
+import importlib.util
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from filmek import design, luts, passives
-from filmek.kit import Kit
-from filmek.size import conveyor, load_targets, loop, ota
+from filmek.size import load_targets, loop
 from filmek.size.core import Point
 
-from test_signed_off import recorded_rows
+from test_signed_off import port_note, recorded_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs/memcap/sizes.toml"
 TARGETS = ROOT / "designs/memcap/targets.toml"
-ELEMENTS = ROOT / "designs/memcap/port.param"
 RUNS = ROOT / "doc/runs"
-LUTS = ROOT / "build/luts"
-SIM = ROOT / "build/signoff/memcap.sim.port/spec/port"
+
+# The study that made the committed measurement models the sizes and runs the bench the same way here.
+SPECIFICATION = importlib.util.spec_from_file_location("port_loop", ROOT / "doc/studies/port_loop.py")
+study = importlib.util.module_from_spec(SPECIFICATION)
+SPECIFICATION.loader.exec_module(study)
+
 PINCH_POINT = Point("ss", 3.6, 125.0)  # the model's worst pinch on both sides
 PINCH_TOLERANCE = 0.3  # percentage points
 CM_TOLERANCE = 0.05
 MARGIN_TOLERANCE = 2.0  # degrees
-
-
-def elements():
-    return ELEMENTS.read_text().split(".param", 1)[1].strip()
-
-
-def point_of(where):
-    words = where.split()
-    fields = dict(word.split("=", 1) for word in words[1:])
-    return Point(words[0], float(fields["vdd"]), float(fields["temp"]))
 
 
 def recorded_points(folder, notes):
@@ -47,7 +38,7 @@ def recorded_points(folder, notes):
     values = {}
     for row in recorded_rows(folder, notes):
         if row["row"].startswith("port_ac_"):
-            values.setdefault(row["row"], {})[point_of(row["where"])] = float(row["value"])
+            values.setdefault(row["row"], {})[study.point_of(row["where"])] = float(row["value"])
     return values
 
 
@@ -58,25 +49,18 @@ def committed():
 
 @pytest.fixture(scope="module")
 def run(committed):
-    notes = {cell: committed[cell]["note"] for cell in ("conveyor", "ota")} | {"port": elements()}
+    notes = {cell: committed[cell]["note"] for cell in ("conveyor", "ota")} | {"port": port_note()}
     return recorded_points(RUNS, notes)
 
 
 @pytest.fixture(scope="module")
 def model():
     """The port loop's paths of the committed sizes, by point, at the points that the tests read."""
-    targets = load_targets(TARGETS)
-    kit = Kit()
-    tables = luts.Tables(LUTS, kit)
-    resistors = passives.Resistors(LUTS / passives.FILE)
     predicted = tomllib.loads(SIZES.read_text())["loop"]["predicted"]
-    chosen = {PINCH_POINT, Point("ss", 3.6, -40.0)}
+    chosen = {PINCH_POINT, study.MARGIN_POINT}
     for key in ("c_m_lower_at", "c_m_upper_at"):
         chosen |= {point_of_text(text) for text in predicted[key]}
-    chosen = sorted(chosen, key=str)
-    otas = ota.predict(design.load(SIZES, "ota"), tables, targets.ota, chosen)
-    conveyors = {one.point: one for one in conveyor.predict(design.load(SIZES, "conveyor"), tables, resistors, targets.conveyor, chosen, kit)}
-    return targets, {one.point: loop.paths(one, conveyors[one.point], targets.loop, targets.conveyor.c1) for one in otas}
+    return study.predicted(sorted(chosen, key=str))
 
 
 def point_of_text(text):
@@ -85,7 +69,7 @@ def point_of_text(text):
 
 
 def c_p():
-    return float(re.search(r"c_p=(\S+)", elements()).group(1))
+    return study.port_elements()["c_p"]
 
 
 # PINCH THROUGH EACH COPY
@@ -132,13 +116,7 @@ def measurement():
 
 
 def fresh_margin(point, side, edge, c_p_pf):
-    arguments = ["signoff", "sim", "signoff/memcap.toml", "port", "--corner", point.corner, "--at", f"vdd={point.vdd:g}",
-                 "--at", f"temp={point.temperature:g}", "--at", f"c_p={1e-12 * c_p_pf:.6g}"]
-    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    logs = sorted(SIM.glob("*/post.log"))
-    assert len(logs) == 1, done.stdout[-2000:] + done.stderr[-2000:]
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text()))
-    return float(figures[f"margin_{side}_{edge}_deg"])
+    return study.bench_at(point, 1e-12 * c_p_pf)[f"margin_{side}_{edge}_deg"]
 
 
 def test_margin_error_against_a_fresh_port_bench_run(model):

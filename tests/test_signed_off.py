@@ -27,6 +27,11 @@ def named(first):
     return found
 
 
+def port_note():
+    """The port bench's elements as a record names them, the .param line of port.param."""
+    return ELEMENTS.read_text().split(".param", 1)[1].strip()
+
+
 def recorded_rows(folder, notes):
     """The rows of the one recorded run whose first line names the sizes of every cell in notes."""
     found = [path for path in sorted(folder.glob("signoff-*.csv"))
@@ -47,8 +52,7 @@ def recorded(folder, notes):
 @pytest.fixture(scope="module")
 def run():
     sizes = tomllib.loads(SIZES.read_text())
-    elements = ELEMENTS.read_text().split(".param", 1)[1].strip()
-    return recorded(RUNS, {cell: sizes[cell]["note"] for cell in ("conveyor", "ota")} | {"port": elements})
+    return recorded(RUNS, {cell: sizes[cell]["note"] for cell in ("conveyor", "ota")} | {"port": port_note()})
 
 
 @pytest.fixture(scope="module")

@@ -81,7 +81,7 @@ def bench_at(point, c_p):
     """The port bench's figures at one point with another C_P, from a sign-off simulation of the extracted cells."""
     arguments = ["signoff", "sim", "signoff/memcap.toml", "port", "--corner", point.corner, "--at", f"vdd={point.vdd:g}",
                  "--at", f"temp={point.temperature:g}", "--at", f"c_p={c_p:.6g}"]
-    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=600)
     # The sim prints the rows' figures only; the post script's own output is kept in the run's folder.
     logs = sorted((ROOT / SIM).glob("*/post.log"))
     if len(logs) != 1:
