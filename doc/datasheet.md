@@ -7,7 +7,7 @@ The conveyor is the second stage of the VDCC. It forces x to follow z and copies
 - **Follower.** An NMOS pair M1/M2 (z against x) with a PMOS mirror load MLA/MLB drives node a. Node a sets the gate of the PMOS output device MPX, which sources into x through the cascode MPXC. MNX is a fixed sink of 10 uA, cascoded by MNXC. The loop has two integrators (node a and the 10 pF at x). RZ in series with the NMOS gate capacitor MCC at node a gives the zero that stabilises it.
 - **wp copy.** MPW/MPWC/MNWC/MNW are exact copies of the x devices. MPW shares the gate of MPX, MNW that of MNX, and wp and x rest at the same voltage, so the quiescent wp offset is set by mismatch alone. MPX and MPW are drawn as one common-centroid row of 4 + 4 units at L = 3 um, which the sizer chose for the least lag within the peak and matching budgets (conveyor study, Sized by FILMEK).
 - **wn copy.** MPC, half the size of MPX, copies half its current into the diode MND. MNN mirrors it twice over out of wn against the fixed source MPN, so i_wn = -i_x. The half-size copy keeps node a lighter, which helps the damping. MND stands under its own cascode MNDC at MNN's drain voltage, and the wn output is cascoded on both sides (MNNC, MPNC).
-- **Cascodes.** Both output stacks are cascoded, because the conductance left at x turns into an error of alpha_p wherever it is not small against the admittance of C1 (63 nS at 1 kHz). With the cascodes alpha_p stays within 0.95 to 1.05 down to 178 to 355 Hz. pcas and ncas come from the 4/8 um diodes MPR (5 uA) and MNQ (10 uA).
+- **Cascodes.** Both output stacks are cascoded, because the conductance left at x turns into an error of alpha_p wherever it is not small against the admittance of C1 (63 nS at 1 kHz). With the cascodes alpha_p stays within 0.95 to 1.05 down to 316 to 501 Hz (sign-off run of 2b846b8). pcas and ncas come from the 4/8 um diodes MPR (5 uA) and MNQ (10 uA).
 - **Bias.** IBIAS (10 uA) enters the diode MNB, and every NMOS mirror unit (4/2 um) carries 5 uA.
 
 | Branch | Current |

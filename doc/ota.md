@@ -47,4 +47,4 @@ The sizer predicts these figures at all 45 points (sizes.toml).
 | G at the lower and upper edge | 165.7 to 1056 uS | |
 | S = d ln G / dVB | 21.7 to 22.0, 17.0 to 17.2 and 12.9 /V | at -40, 27 and 125 C |
 | delay of G at 1 MHz | 2.87 to 4.15 ns upper edge, 5.61 to 7.76 ns lower edge | most at ss, 3.0 V, 125 C |
-| input offset | sigma 2.28 mV, systematic -2.48 mV; the null must reach 11.6 mV of its planned 12.1 mV | nulled during RST, not built yet |
+| input offset | sigma 2.28 mV, systematic -2.48 mV; the null must reach 11.6 mV of its planned 12.1 mV | at the middle of the window; the null acts during RST at the upper edge (direct mode), where it suffices, or at the lower edge (incremental mode), where the planned reach falls short; not built yet |
