@@ -30,7 +30,7 @@ A table does not depend on the supply, so one table covers 3.0, 3.3 and 3.6 V by
 
 ## Status
 
-The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The port bench joins them as in the emulator, with R_el, C1 and C_P as bench elements until their cells are built. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). With the sizer's C_P of 168.1 pF the port bench meets its phase and gain margin rows on both sides and its pinch row driven at B, and misses its pinch row driven at A, where the wn copy's lag sets it (1.87 to 2.30% against 1.5%). No C_P meets that pinch and the change budget together until the copies' leads are built (port-loop study). At that C_P the built VDCC already misses two of the requirements' rows: the port bench's pinch on A reaches 2.30% against the 2% of the pinched loop (sign-off run of 719f347), and the pole model's change of the port capacitance over the whole window is 10.9% against the 20% of the pulse row (port-loop study, The trade). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
+The conveyor and the OTA stage of the VDCC are built, and both are sized by FILMEK. The port bench joins them as in the emulator, with R_el, C1 and C_P as bench elements until their cells are built. The OTA meets its G ratio, prediction and supply rows and misses its delay rows, and the conveyor meets its alpha_p and alpha_n rows. The conveyor meets its peaking budget and misses its r_x and lag budgets (the two datasheets give the figures and the runs that made them, and the two studies the attempts). With the sizer's C_P of 168.1 pF the port bench meets its phase and gain margin rows on both sides and its pinch row driven at B, and misses its pinch row driven at A, where the wn copy's lag sets it (1.87 to 2.30% against 1.5%). No C_P meets that pinch and the change budget together until the copies' leads are built (port-loop study). At that C_P the built VDCC already misses two of the requirements' rows: that pinch is over the 2% of the pinched loop too (sign-off run of 719f347), and the pole model's change of the port capacitance over the whole window is 10.9% against the 20% of the pulse row (port-loop study, The trade). Sign-off ends in SIGNOFF OPEN, so the block is not signed off. The other cells of the emulator are not built yet. Everything that is not met or not built stands in signoff/pending, which CI prints after every run.
 
 ## Tools
 
